@@ -1,0 +1,76 @@
+vglna rf: S-parameters, noise and stability over the 16 gain codes
+* ------------------------------------------------------------------------------
+* rf.sp    S-parameters and noise of vglna, all codes
+* ------------------------------------------------------------------------------
+.include circuit/vglna_core.spice
+.include circuit/vglna.spice
+
+* ---- supply and reference ----
+VDD   vdd  0  {vdd}
+IREF  vdd  iref  100u
+
+* ---- device under test ----
+XDUT  rfin  rfout  b3  b2  b1  b0  iref  vdd  0  vglna
+
+* ---- ports ----
+* noiseless port resistors: the noise figure is taken against 4kT0Rs
+VPORT1  s1  0  dc 0  ac 1
+RPORT1  s1  rfin   50  noisy=0
+VPORT2  s2  0  dc 0  ac 0
+RPORT2  s2  rfout  50  noisy=0
+
+* ---- gain bits through 1 kohm ----
+VB0  d0  0  0
+RB0  d0  b0  1k
+VB1  d1  0  0
+RB1  d1  b1  1k
+VB2  d2  0  0
+RB2  d2  b2  1k
+VB3  d3  0  0
+RB3  d3  b3  1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+set vhigh = "$&v(vdd)"
+
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+
+  * ---- gain code ----
+  let bit0 = $vhigh * ($code - 2*floor($code/2))
+  let bit1 = $vhigh * (floor($code/2) - 2*floor($code/4))
+  let bit2 = $vhigh * (floor($code/4) - 2*floor($code/8))
+  let bit3 = $vhigh * floor($code/8)
+  alter VB0 dc = $&bit0
+  alter VB1 dc = $&bit1
+  alter VB2 dc = $&bit2
+  alter VB3 dc = $&bit3
+
+  * ---- port 1 driven ----
+  alter VPORT1 ac = 1
+  alter VPORT2 ac = 0
+  ac lin 181 2.0e9 2.9e9
+  wrdata ac_band_p1_c{$code}.dat v(rfin) v(rfout)
+  ac dec 100 1e8 1e10
+  wrdata ac_wide_p1_c{$code}.dat v(rfin) v(rfout)
+  noise v(rfout) VPORT1 lin 3 2.40e9 2.48e9 1
+  setplot previous
+  wrdata noise_c{$code}.dat onoise_spectrum
+  if $code = 0 or $code = 15
+    wrdata noise_contrib_c{$code}.dat all
+  end
+  destroy all
+
+  * ---- port 2 driven ----
+  alter VPORT1 ac = 0
+  alter VPORT2 ac = 1
+  ac lin 181 2.0e9 2.9e9
+  wrdata ac_band_p2_c{$code}.dat v(rfin) v(rfout)
+  ac dec 100 1e8 1e10
+  wrdata ac_wide_p2_c{$code}.dat v(rfin) v(rfout)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* vglna_coils.spice    Lumped gate, degeneration and transformer coils
+* ------------------------------------------------------------------------------
+* Each coil is an ideal inductor with the series resistance that sets Q = 10
+* at 2.44 GHz (R = 2 pi f0 L / 10). The dots of the transformer are at the drain
+* ends (OUTP, OUTS), so the steered current adds to the primary flux.
+
+.subckt vglna_coils RFIN RFG S OUTP OUTS VDD VSS
+.param f0 = 2.44e9 q = 10 twopi = 6.283185307
+.param lgate = 11.85n  $ tunes Cgs + CGS with Cin to 2.44 GHz
+.param ldeg  = 0.30n   $ Re Zin near 50 ohm across the codes
+.param lpri  = 3.10n   $ tank near 470 ohm: gain to OUTP near 35 at code 0
+.param lsec  = 1.10n   $ measured k_eff = 0.30 at tt (see below)
+.param kpri  = 0.3
+
+* gate coil
+LG   RFIN  NLG   {lgate}
+RLG  NLG   RFG   {twopi*f0*lgate/q}
+
+* degeneration coil
+LD   S     NLD   {ldeg}
+RLD  NLD   VSS   {twopi*f0*ldeg/q}
+
+* transformer
+LP   OUTP  NLP   {lpri}
+RLP  NLP   VDD   {twopi*f0*lpri/q}
+LS   OUTS  NLS   {lsec}
+RLS  NLS   VDD   {twopi*f0*lsec/q}
+KPS  LP    LS    {kpri}
+* Lsec is set on the measured k_eff = ((1 + alpha) G15/G0 - 1)/alpha, not on
+* k sqrt(Lsec/Lpri)/(1 - w0^2 Lsec C_OUTS), which reads 0.20 here. The swing of X
+* at code 0 (M1's Cgd and the capacitance at X) and the tank's shape at code 15
+* add about 0.1 to the coupling that the gain law sees.
+
+.ends vglna_coils

@@ -1,0 +1,112 @@
+* ------------------------------------------------------------------------------
+* vglna_steer.spice    Main cascode, steering array and gain-bit drivers
+* ------------------------------------------------------------------------------
+* Every finger of M2 and of the steering cells is the same 24 um low-threshold
+* device, so the split of the current at X follows the finger count. Each finger's
+* gate has its own decoupling MIM of the same size, so the fraction by which a gate
+* follows its source is the same everywhere and cancels in alpha.
+* as = ad = 0.145 W and ps = pd = W + 0.29 a finger, from shared 0.29 um strips.
+
+.subckt vglna_steer X OUTP OUTS B3 B2 B1 B0 VDD VSS
+
+* ---- gain pin pull-downs ----
+* open pin reads 0 (maximum gain); about 50 kohm, 36 uA from a driven pin
+XPD0  B0  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD1  B1  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD2  B2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD3  B3  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- gate drivers ----
+* two inverters a bit; M2's own pair has its input tied high
+XDN1M2  NM2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1M2  NM2  VDD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2M2  GM2  NM2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2M2  GM2  NM2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN1B0  NB0  B0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1B0  NB0  B0  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2B0  GB0  NB0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2B0  GB0  NB0  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN1B1  NB1  B1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1B1  NB1  B1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2B1  GB1  NB1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2B1  GB1  NB1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN1B2  NB2  B2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1B2  NB2  B2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2B2  GB2  NB2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2B2  GB2  NB2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN1B3  NB3  B3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1B3  NB3  B3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2B3  GB3  NB3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2B3  GB3  NB3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum inverters: the gates are static, the MIMs hold them at RF
+
+* ---- main cascode ----
+XM2  OUTP  GM2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=3 ad=10.44 as=10.44 pd=72.87 ps=72.87
+* 3 fingers: alpha = 10 at code 15; 24 um fingers give gm2 near 30 mS at code 0,
+* and the low threshold keeps X near 0.9 V at tt
+
+* ---- steering cells ----
+* bit k has 2^k cells of 2 fingers, each cell its own instance
+XC0_0  OUTS  GB0  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC1_0  OUTS  GB1  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC1_1  OUTS  GB1  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC2_0  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC2_1  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC2_2  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC2_3  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_0  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_1  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_2  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_3  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_4  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_5  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_6  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC3_7  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* ---- dummies ----
+* one at each end of the row, off, on its own diffusion
+XDUM0  VSS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XDUM1  VSS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+
+* ---- gate decoupling ----
+* 0.30 pF a finger: over ten times a finger's Cgs (about 25 fF)
+XDM2_0  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDM2_1  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDM2_2  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD0_0_0  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD0_0_1  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD1_0_0  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD1_0_1  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD1_1_0  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD1_1_1  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_0_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_0_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_1_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_1_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_2_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_2_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_3_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD2_3_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_0_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_0_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_1_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_1_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_2_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_2_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_3_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_3_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_4_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_4_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_5_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_5_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_6_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_6_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_7_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3_7_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ---- estimated wire loads ----
+CWX     X     VSS  20f
+CWOUTS  OUTS  VSS  20f
+CWOUTP  OUTP  VSS  10f
+
+.ends vglna_steer

@@ -1,0 +1,63 @@
+# Measurement code
+
+## 1. Operation
+
+The ngspice benches write their vectors with `wrdata` (`wr_singlescale` and `wr_vecnames` set) into one run folder. Each command below reads that folder and prints its figures on stdout as `name = number`, one to a line. A run folder that is missing a file, holds a garbled table or lacks a needed frequency point gives one error line on stderr, a non-zero exit and no figure at all.
+
+| Command | Bench | Files read |
+| --- | --- | --- |
+| `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 15 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `noise_contrib_cNN.dat` where present |
+| `python3 -m measure.steps RUNDIR` | steps | `ac_c00.dat` to `ac_c15.dat` |
+| `python3 -m measure.tran RUNDIR --vs-peak V --f0 HZ --periods N` | tran | `tran.dat` |
+
+## 2. Files
+
+Every table has one header line of vector names and then rows of numbers. The first column is the scale (`frequency`, or `time` for a transient). A complex vector takes two columns of the same name (real, then imaginary).
+
+The AC files hold exactly two complex vectors, V(NODE1) and then V(NODE2), with AC 1 behind 50 ohm at the driven port. The S-parameters follow from them as shown in the table below.
+
+| Drive | Reflection | Transmission |
+| --- | --- | --- |
+| port 1 (`_p1_`) | S11 = 2 V(NODE1) - 1 | S21 = 2 V(NODE2) |
+| port 2 (`_p2_`) | S22 = 2 V(NODE2) - 1 | S12 = 2 V(NODE1) |
+
+The band sweep must hold 2.40, 2.44 and 2.48 GHz within 1 Hz. The noise file holds `onoise_spectrum` alone, at points that are also band points.
+
+A contribution file holds the noise1 plot of ngspice. Whole-device columns are kept and the sub-terms of each device are dropped. Resistors give `onoise_<device>` with `_thermal` and `_1overf` parts, BSIM4 transistors give `onoise.<device>` with `.id`, `.rd`, `.1overf` and similar parts. Other columns (`inoise_spectrum`, `onoise_spectrum`, a second `frequency`) are ignored.
+
+## 3. Figures
+
+The noise figure is F = 1 + N_out / (4 k T0 R_s |A_v|^2) with T0 = 290 K and R_s = 50 ohm. N_out is the square of `onoise_spectrum` and A_v is V(NODE2) of the port 1 band sweep at the same frequency. The port resistors are noiseless in the benches.
+
+The rf command prints the figures below. Band figures take 2.40 to 2.48 GHz with both ends included, and spot figures are taken at 2.44 GHz.
+
+| Figure | Definition |
+| --- | --- |
+| `s21_db` | least S21 at code 0 over the band |
+| `range_db` | S21 at code 0 less S21 at code 15 |
+| `step_db` | least of S21(c) - S21(c+1) for c = 0 to 14, negative where the gain rises |
+| `nf_db` | NF at code 0 |
+| `nf_rise_db` | NF at code 15 less NF at code 0 |
+| `s11_db` | greatest S11 over the band and all codes |
+| `rollett_k` | least Rollett K over every point of the band and wide sweeps, all codes |
+| `k_eff` | ((1 + alpha) G15 / G0 - 1) / alpha, G = linear S21, alpha = 30 / `--m2-fingers` (3 by default) |
+| `s21_2p40_db`, `s21_2p48_db` | S21 at code 0 at 2.40 and 2.48 GHz |
+| `f_peak_ghz` | frequency of the greatest S21 at code 0 in the band sweep, from a parabola through the three points around the peak |
+| `nf_c15_db`, `s21_c15_db` | NF and S21 at code 15 |
+| `s11_c0_db` | S11 at code 0 |
+| `step_7_8_db` | S21(7) - S21(8) |
+
+A peak on the first or last point of the sweep is printed as that point, with a warning on stderr. For every code with a contribution file, the rf command also writes `noise_contrib_cNN.txt` into the run folder. It lists the devices at 2.44 GHz, largest first, with the output noise density, the share of N_out and the part of F - 1 of each, and a total line.
+
+The steps command reads one port 1 drive at 2.44 GHz for each code and prints `range_db`, `step_db`, `step_7_8_db` and `smallest_step_db` (equal to `step_db`), defined as for the rf bench.
+
+The tran command takes `v(rfout)` over the last `--periods` whole periods of `--f0`. The record is interpolated with a cubic spline onto 128 points a period, and the tone and its harmonics are found by single-bin DFTs. It prints the figures below. A record shorter than the periods asked is an error.
+
+| Figure | Definition |
+| --- | --- |
+| `gain_db` | 20 log10(2 A_out / vs_peak), the power gain from the available power of the 50 ohm source into the 50 ohm load |
+| `thd_db` | power of harmonics 2 and 3 against the fundamental, floored at -300 dB |
+
+## 4. Tests
+
+`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and a VCCS, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s.
