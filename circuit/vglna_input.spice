@@ -20,7 +20,7 @@ XCGS G S sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * DC block
 XCIN RFG G sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* 3.3 pF: nine times Cgs, so the loop resonance hardly moves
+* 3.2 pF: about ten times Cgs with CGS, so the loop resonance hardly moves
 
 * estimated wire loads
 CWRFG  RFG VSS 30f

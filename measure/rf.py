@@ -101,6 +101,7 @@ def rf_figures(rundir, m2_fingers=3, warnings=None):
         "k_eff":       effective_k(10 ** (centre_gains[0] / 20), 10 ** (centre_gains[-1] / 20),
                                    m2_fingers),
         "s21_2p40_db": gain_db_at(first, BAND_LOW),
+        "s21_2p44_db": centre_gains[0],
         "s21_2p48_db": gain_db_at(first, BAND_HIGH),
         "f_peak_ghz":  peak / 1e9,
         "nf_c15_db":   nf_last,
@@ -121,7 +122,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.rf", description="Figures of the rf bench.")
     parser.add_argument("rundir", type=Path)
     parser.add_argument("--m2-fingers", type=int, default=3,
-                        help="fingers of the steering device M2, for k_eff (default 3)")
+                        help="fingers of the main cascode M2, for k_eff (default 3)")
     arguments = parser.parse_args(argv)
 
     def body():

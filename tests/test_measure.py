@@ -307,6 +307,7 @@ def test_rf_cli(rf_copy):
         "rollett_k":   least_k,
         "k_eff":       (11 * g15 / g0 - 1) / 10,
         "s21_2p40_db": gain[0] - edge_fall,
+        "s21_2p44_db": gain[0],
         "s21_2p48_db": gain[0] - CURVATURE_DB * ((2.48e9 - PEAK_HZ) ** 2
                                                  - (2.44e9 - PEAK_HZ) ** 2),
         "f_peak_ghz":  PEAK_HZ / 1e9,

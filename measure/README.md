@@ -41,7 +41,7 @@ The rf command prints the figures below. Band figures take 2.40 to 2.48 GHz with
 | `s11_db` | greatest S11 over the band and all codes |
 | `rollett_k` | least Rollett K over every point of the band and wide sweeps, all codes |
 | `k_eff` | ((1 + alpha) G15 / G0 - 1) / alpha, G = linear S21, alpha = 30 / `--m2-fingers` (3 by default) |
-| `s21_2p40_db`, `s21_2p48_db` | S21 at code 0 at 2.40 and 2.48 GHz |
+| `s21_2p40_db`, `s21_2p44_db`, `s21_2p48_db` | S21 at code 0 at 2.40, 2.44 and 2.48 GHz |
 | `f_peak_ghz` | frequency of the greatest S21 at code 0 in the band sweep, from a parabola through the three points around the peak |
 | `nf_c15_db`, `s21_c15_db` | NF and S21 at code 15 |
 | `s11_c0_db` | S11 at code 0 |
