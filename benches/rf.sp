@@ -20,14 +20,7 @@ VPORT2  s2  0  dc 0  ac 0
 RPORT2  s2  rfout  50  noisy=0
 
 * ---- gain bits through 1 kohm ----
-VB0  d0  0  0
-RB0  d0  b0  1k
-VB1  d1  0  0
-RB1  d1  b1  1k
-VB2  d2  0  0
-RB2  d2  b2  1k
-VB3  d3  0  0
-RB3  d3  b3  1k
+.include benches/gain_bits.inc
 
 .control
 set num_threads=1

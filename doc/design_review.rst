@@ -108,5 +108,4 @@ and the pin cases from ``make pins`` at tt.
      - minor
      - 400 ns at 10 ps steps, only the last 20 ns written.
      - One tran run at tt took 15 to 29 s and one rf run 4 to 5 s on the
-       schematic; the
-       whole sign-off run took about 55 s on 8 cores.
+       schematic; the whole CI run took 70 s on 8 cores.
