@@ -10,10 +10,10 @@ XMB1  IREF  IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 * one finger of M1's 4 um: 1:40, 100 uA sets 4 mA
 
 XCB1  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 1.9 pF: shorts the mirror's noise before the gate feed
+* 1.8 pF: shorts the mirror's noise before the gate feed
 
 XRG   IREF  G  VSS  sky130_fd_pr__res_high_po w=0.69 l=20
-* 10 kohm: its noise adds about 0.25 dB, and the gate settles in under 300 ns
+* 10 kohm: 0.05 of F - 1 at code 0, and the gate feed settles within 300 ns
 
 * buffer sink reference
 XMB2  NP    IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1

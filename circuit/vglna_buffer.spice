@@ -7,7 +7,7 @@
 * follower
 XMSF  VDD  OUTP  SRC  VSS  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 + ad=17.4 as=17.4 pd=122.96 ps=122.96
-* 24 x 5 um: gm near 20 mS at 1.5 mA, about 7 dB of loss into 50 ohm
+* 24 x 5 um: moderate inversion at 1.5 mA for gm into 50 ohm; its Cgs sits in the tank
 
 * current sink
 XMSK  SRC  VBUF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15

@@ -9,7 +9,7 @@
 .param f0 = 2.44e9 q = 10 twopi = 6.283185307
 .param lgate = 11.85n  $ tunes Cgs + CGS with Cin to 2.44 GHz
 .param ldeg  = 0.30n   $ Re Zin near 50 ohm across the codes
-.param lpri  = 3.10n   $ tank near 470 ohm: gain to OUTP near 35 at code 0
+.param lpri  = 3.10n   $ Q w0 Lpri = 475 ohm of tank before loading
 .param lsec  = 1.10n   $ measured k_eff = 0.30 at tt (see below)
 .param kpri  = 0.3
 
