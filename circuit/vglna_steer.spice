@@ -42,8 +42,9 @@ XDP2B3  GB3  NB3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * ---- main cascode ----
 XM2  OUTP  GM2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=3 ad=10.44 as=10.44 pd=72.87 ps=72.87
-* 3 fingers: alpha = 10 at code 15; 24 um fingers give gm2 near 30 mS at code 0,
-* and the low threshold keeps X near 0.9 V at tt
+* 3 fingers: alpha = 10 at code 15; 24 um fingers keep X low-impedance enough at
+* code 0 that M1's Cgd feedback stays small, and the low threshold keeps X near
+* 0.93 V at tt (0.70 V at ss_cold)
 
 * ---- steering cells ----
 * bit k has 2^k cells of 2 fingers, each cell its own instance
