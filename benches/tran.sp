@@ -40,7 +40,7 @@ echo "power_mw = $&power"
 meas tran vg1 avg v(xdut.xcore.g) from=383.6n to=400n
 meas tran vs1 avg v(xdut.s) from=383.6n to=400n
 meas tran vx avg v(xdut.xcore.x) from=383.6n to=400n
-meas tran vg2 avg v(xdut.xcore.xsteer.gm2) from=383.6n to=400n
+meas tran vg2 avg v(xdut.gm2) from=383.6n to=400n
 meas tran vd2 avg v(xdut.outp) from=383.6n to=400n
 let m1_vgs = vg1 - vs1
 let m1_vds = vx - vs1

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* vglna_steer.spice    Main cascode, steering array and gain-bit drivers
+* vglna_steer.spice    Main cascode, steering array and gate decoupling
 * ------------------------------------------------------------------------------
 * Every finger of M2 and of the steering cells is the same 24 um low-threshold
 * device, so the split of the current at X follows the finger count. Each finger's
@@ -7,38 +7,7 @@
 * follows its source is the same everywhere and cancels in alpha.
 * as = ad = 0.145 W and ps = pd = W + 0.29 a finger, from shared 0.29 um strips.
 
-.subckt vglna_steer X OUTP OUTS B3 B2 B1 B0 VDD VSS
-
-* ---- gain pin pull-downs ----
-* open pin reads 0 (maximum gain); about 50 kohm, 36 uA from a driven pin
-XPD0  B0  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD1  B1  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD2  B2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD3  B3  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ---- gate drivers ----
-* two inverters a bit; M2's own pair has its input tied high
-XDN1M2  NM2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1M2  NM2  VDD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2M2  GM2  NM2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2M2  GM2  NM2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B0  NB0  B0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B0  NB0  B0  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B0  GB0  NB0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B0  GB0  NB0  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B1  NB1  B1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B1  NB1  B1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B1  GB1  NB1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B1  GB1  NB1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B2  NB2  B2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B2  NB2  B2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B2  GB2  NB2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B2  GB2  NB2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B3  NB3  B3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B3  NB3  B3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B3  GB3  NB3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B3  GB3  NB3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum inverters: the gates are static, the MIMs hold them at RF
+.subckt vglna_steer X OUTP OUTS GM2 GB3 GB2 GB1 GB0 VSS
 
 * ---- main cascode ----
 XM2  OUTP  GM2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=3 ad=10.44 as=10.44 pd=72.87 ps=72.87
