@@ -46,6 +46,9 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter VPORT2 ac = 0
   ac lin 181 2.0e9 2.9e9
   wrdata ac_band_p1_c{$code}.dat v(rfin) v(rfout)
+  if $code = 0
+    wrdata ac_outp_c{$code}.dat v(xdut.outp)
+  end
   ac dec 100 1e8 1e10
   wrdata ac_wide_p1_c{$code}.dat v(rfin) v(rfout)
   noise v(rfout) VPORT1 lin 3 2.40e9 2.48e9 1

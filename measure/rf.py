@@ -10,13 +10,19 @@ from .common import (BAND_CENTRE, BAND_HIGH, BAND_LOW, MeasureError, band_indice
 from .noise import (contribution_table, contributions_at, noise_gain, noise_figure_at,
                     read_code_noise, read_contributions)
 from .twoport import (greatest_s11_db, least_rollett_k, least_s21_db, least_step_db,
-                      peak_frequency, read_two_port)
+                      peak_frequency, phase_spread_deg, read_two_port)
+from .wrdata import read_table
 
 CODES = range(16)
+OUTP_VECTOR = "v(xdut.outp)"
+
+
+def s21_at(two_port, frequency):
+    return two_port.s21[index_at(two_port.frequency, frequency, two_port.network.name)]
 
 
 def gain_db_at(two_port, frequency):
-    return float(db20(two_port.s21[index_at(two_port.frequency, frequency, two_port.network.name)]))
+    return float(db20(s21_at(two_port, frequency)))
 
 
 def s11_db_at(two_port, frequency):
@@ -37,6 +43,25 @@ def effective_k(gain_low, gain_high, m2_fingers):
         raise MeasureError(f"--m2-fingers must be positive, not {m2_fingers}")
     alpha = 30.0 / m2_fingers
     return ((1.0 + alpha) * gain_high / gain_low - 1.0) / alpha
+
+
+def peak_ghz(two_port, code, warnings=None):
+    peak, at_end = peak_frequency(two_port.frequency, db20(two_port.s21))
+    if at_end and warnings is not None:
+        warnings.append(f"code {code:02d} gain peak at the end of the band sweep, "
+                        f"{peak / 1e9:.4f} GHz")
+    return peak / 1e9
+
+
+def outp_gain(rundir, frequency=BAND_CENTRE):
+    """|V(OUTP)| of the code 0 port 1 drive, the gain from the 1 V open-circuit source."""
+    path = Path(rundir) / "ac_outp_c00.dat"
+    table = read_table(path, "frequency", complex_vectors=True)
+    if table.names != [OUTP_VECTOR]:
+        raise MeasureError(
+            f"{path}: vectors are {', '.join(table.names)}, expected {OUTP_VECTOR} alone"
+        )
+    return float(abs(table.vector(OUTP_VECTOR)[index_at(table.scale, frequency, str(path))]))
 
 
 # -----------------------------------------------------------------------------
@@ -86,28 +111,30 @@ def rf_figures(rundir, m2_fingers=3, warnings=None):
 
     centre_gains = [gain_db_at(band, BAND_CENTRE) for band in bands]
     nf_first, nf_last = measured[0]["nf_db"], measured[-1]["nf_db"]
-    peak, at_end = peak_frequency(first.frequency, db20(first.s21))
-    if at_end and warnings is not None:
-        warnings.append(f"gain peak at the end of the band sweep, {peak / 1e9:.4f} GHz")
 
     figures = {
-        "s21_db":      least_s21_db(band_s21(first)),
-        "range_db":    centre_gains[0] - centre_gains[-1],
-        "step_db":     least_step_db(centre_gains),
-        "nf_db":       nf_first,
-        "nf_rise_db":  nf_last - nf_first,
-        "s11_db":      greatest_s11_db([band_s11(band) for band in bands]),
-        "rollett_k":   least_rollett_k(bands + [entry["wide"] for entry in measured]),
-        "k_eff":       effective_k(10 ** (centre_gains[0] / 20), 10 ** (centre_gains[-1] / 20),
-                                   m2_fingers),
-        "s21_2p40_db": gain_db_at(first, BAND_LOW),
-        "s21_2p44_db": centre_gains[0],
-        "s21_2p48_db": gain_db_at(first, BAND_HIGH),
-        "f_peak_ghz":  peak / 1e9,
-        "nf_c15_db":   nf_last,
-        "s21_c15_db":  centre_gains[-1],
-        "s11_c0_db":   s11_db_at(first, BAND_CENTRE),
-        "step_7_8_db": centre_gains[7] - centre_gains[8],
+        "s21_db":           least_s21_db(band_s21(first)),
+        "range_db":         centre_gains[0] - centre_gains[-1],
+        "step_db":          least_step_db(centre_gains),
+        "nf_db":            nf_first,
+        "nf_rise_db":       nf_last - nf_first,
+        "s11_db":           greatest_s11_db([band_s11(band) for band in bands]),
+        "rollett_k":        least_rollett_k(bands + [entry["wide"] for entry in measured]),
+        "k_eff":            effective_k(10 ** (centre_gains[0] / 20),
+                                        10 ** (centre_gains[-1] / 20), m2_fingers),
+        "s21_2p40_db":      gain_db_at(first, BAND_LOW),
+        "s21_2p44_db":      centre_gains[0],
+        "s21_2p48_db":      gain_db_at(first, BAND_HIGH),
+        "f_peak_ghz":       peak_ghz(first, 0, warnings),
+        "nf_c15_db":        nf_last,
+        "s21_c15_db":       centre_gains[-1],
+        "s11_c0_db":        s11_db_at(first, BAND_CENTRE),
+        "step_7_8_db":      centre_gains[7] - centre_gains[8],
+        "f_peak_c15_ghz":   peak_ghz(last, 15, warnings),
+        "range_2p40_db":    gain_db_at(first, BAND_LOW) - gain_db_at(last, BAND_LOW),
+        "range_2p48_db":    gain_db_at(first, BAND_HIGH) - gain_db_at(last, BAND_HIGH),
+        "phase_spread_deg": phase_spread_deg([s21_at(band, BAND_CENTRE) for band in bands]),
+        "av_outp":          outp_gain(rundir),
     }
 
     tables = {}

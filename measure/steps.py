@@ -25,12 +25,17 @@ def step_figures(gains_db):
     if gains_db.size != len(CODES):
         raise MeasureError(f"{gains_db.size} codes given, 16 needed")
     smallest = least_step_db(gains_db)
-    return {
+    figures = {
         "range_db":         float(gains_db[0] - gains_db[-1]),
         "step_db":          smallest,
         "step_7_8_db":      float(gains_db[7] - gains_db[8]),
         "smallest_step_db": smallest,
     }
+    for code in CODES:
+        figures[f"gain_c{code:02d}_db"] = float(gains_db[code])
+    for code in CODES[:-1]:
+        figures[f"step_{code:02d}_{code + 1:02d}_db"] = float(gains_db[code] - gains_db[code + 1])
+    return figures
 
 
 def steps_figures(rundir):

@@ -134,6 +134,22 @@ def least_step_db(s21_db_by_code):
     return float(np.min(gains[:-1] - gains[1:]))
 
 
+def phase_spread_deg(s21_by_code):
+    """Greatest less least phase of S21 in degrees over the codes given."""
+    values = np.asarray(s21_by_code, dtype=complex)
+    if values.size < 2:
+        raise MeasureError("a phase spread needs at least two codes")
+
+    # Unwrapping in code order is safe while neighbouring codes differ by less than
+    # 180 degrees, which a one-code gain step stays far below. A larger step would be
+    # read as a wrap and under-state the spread.
+    phases = np.degrees(np.unwrap(np.angle(values)))
+    spread = float(np.max(phases) - np.min(phases))
+    if spread > 360.0:
+        raise MeasureError(f"S21 phase turns more than once over the codes ({spread:.1f} deg)")
+    return spread
+
+
 # -----------------------------------------------------------------------------
 # Peak of the gain
 # -----------------------------------------------------------------------------

@@ -19,7 +19,8 @@ from measure import MeasureError
 from measure import rf, steps, tran
 from measure.noise import SOURCE_NOISE, read_contributions
 from measure.twoport import (PortDrive, greatest_s11_db, least_rollett_k, least_s21_db,
-                             least_step_db, make_two_port, peak_frequency, read_two_port)
+                             least_step_db, make_two_port, peak_frequency, phase_spread_deg,
+                             read_two_port)
 from measure.wrdata import read_table
 
 BAND = np.linspace(2.00e9, 2.90e9, 181)
@@ -99,17 +100,27 @@ def assert_failed_cleanly(result, *words):
 
 CENTRE_GAIN_DB = 15.0 - np.cumsum(np.r_[0.0, [0.6] * 3, 0.25, [0.6] * 3, 0.45, [0.6] * 7])
 PEAK_HZ = 2.452e9
+PEAK_C15_HZ = 2.431e9
 CURVATURE_DB = 400.0 / 1e18
 NF_DB = {0: 2.5, 15: 3.4}
 WORST_S11_CODE = 9
 LEAST_K_CODE = 12
 S12 = 0.02
+AV_OUTP = 3.2
+
+# Phase at 2.44 GHz straddles 180 degrees, with the extremes inside the code range
+PHASE_DEG = 170.0 + 25.0 * np.sin(np.pi * np.arange(16) / 15)
+
+
+def band_gain_db(code, frequency):
+    peak = PEAK_C15_HZ if code == 15 else PEAK_HZ
+    return CENTRE_GAIN_DB[code] - CURVATURE_DB * ((frequency - peak) ** 2
+                                                  - (2.44e9 - peak) ** 2)
 
 
 def synthetic_s(code, frequency):
     # A parabola in dB across the band, falling 10 dB a decade outside it
-    gain_db = CENTRE_GAIN_DB[code] - CURVATURE_DB * ((frequency - PEAK_HZ) ** 2
-                                                     - (2.44e9 - PEAK_HZ) ** 2)
+    gain_db = band_gain_db(code, frequency)
     outside = (frequency < BAND[0]) | (frequency > BAND[-1])
     gain_db[outside] = CENTRE_GAIN_DB[code] - 10.0 * np.abs(np.log10(frequency[outside] / PEAK_HZ))
     s11_db = np.full(frequency.shape, -16.0 - 0.05 * code)
@@ -117,7 +128,8 @@ def synthetic_s(code, frequency):
         s11_db = -14.0 + 20.0 * (np.clip(frequency, BAND[0], BAND[-1]) - 2.44e9) / 1e9
     s = np.zeros((frequency.size, 2, 2), dtype=complex)
     s[:, 0, 0] = 10 ** (s11_db / 20) * np.exp(-1j * frequency / 1e9)
-    s[:, 1, 0] = 10 ** (gain_db / 20) * np.exp(2j * frequency / 1e9)
+    phase = 2.0 * (frequency - 2.44e9) / 1e9 + np.radians(PHASE_DEG[code]) * frequency / 2.44e9
+    s[:, 1, 0] = 10 ** (gain_db / 20) * np.exp(1j * phase)
     s[:, 0, 1] = S12 * (1 + 0.01 * code)
     if code == LEAST_K_CODE:
         # Least K below the band, so only the wide sweep holds it
@@ -126,11 +138,18 @@ def synthetic_s(code, frequency):
     return s
 
 
+def write_outp(folder, frequency, name="v(xdut.outp)"):
+    outp = AV_OUTP * (frequency / 2.44e9) ** 3 * np.exp(-1j * frequency / 1e9)
+    write_wrdata(folder / "ac_outp_c00.dat", "frequency", frequency, [(name, outp)])
+
+
 def write_rf_run(folder):
     for code in range(16):
         band, wide = synthetic_s(code, BAND), synthetic_s(code, WIDE)
         write_two_port(folder, "band", code, BAND, band)
         write_two_port(folder, "wide", code, WIDE, wide)
+        if code == 0:
+            write_outp(folder, BAND)
 
         nf_db = NF_DB.get(code, 3.0)
         gain = band[np.searchsorted(BAND, NOISE_POINTS - 1), 1, 0] / 2
@@ -191,6 +210,11 @@ def reflection(impedance):
 
 def parallel(first, second):
     return first * second / (first + second)
+
+
+def test_outp_gain_simulated(tmp_path):
+    run = simulate("outp_probe.cir", tmp_path)
+    assert rf.outp_gain(run) == pytest.approx(5.0, rel=1e-6)
 
 
 def test_asymmetric_two_port_in_both_orders(tmp_path):
@@ -268,6 +292,24 @@ def test_least_step_either_order():
     assert least_step_db([10.0, 9.0, 8.9, 7.0]) == pytest.approx(0.1)
 
 
+def phasors(degrees):
+    return 2.0 * np.exp(1j * np.radians(degrees))
+
+
+def test_phase_spread_either_order():
+    across = [170.0, 200.0, 185.0]
+    assert phase_spread_deg(phasors(across)) == pytest.approx(30.0)
+    assert phase_spread_deg(phasors(across[::-1])) == pytest.approx(30.0)
+    assert phase_spread_deg(phasors([10.0, -20.0, 5.0])) == pytest.approx(30.0)
+    assert phase_spread_deg(phasors([-20.0, 10.0, 5.0])) == pytest.approx(30.0)
+
+
+def test_phase_spread_beyond_one_turn():
+    assert phase_spread_deg(phasors([0.0, 120.0, 240.0, 350.0])) == pytest.approx(350.0)
+    with pytest.raises(MeasureError, match="more than once"):
+        phase_spread_deg(phasors([0.0, 120.0, 240.0, 370.0]))
+
+
 def test_peak_frequency():
     frequency = np.linspace(2.40e9, 2.48e9, 17)
     gain = 12.0 - CURVATURE_DB * (frequency - 2.4437e9) ** 2
@@ -287,7 +329,6 @@ def test_rf_cli(rf_copy):
     figures = figures_of(result.stdout)
 
     gain = CENTRE_GAIN_DB
-    edge_fall = CURVATURE_DB * ((2.40e9 - PEAK_HZ) ** 2 - (2.44e9 - PEAK_HZ) ** 2)
     g0, g15 = 10 ** (gain[0] / 20), 10 ** (gain[15] / 20)
 
     # The least K lies in the wide sweep alone
@@ -298,23 +339,27 @@ def test_rf_cli(rf_copy):
     assert least_k < min(all_k[(code, BAND.size)] for code in range(16))
 
     expected = {
-        "s21_db":      gain[0] - edge_fall,
-        "range_db":    gain[0] - gain[15],
-        "step_db":     0.25,
-        "nf_db":       2.5,
-        "nf_rise_db":  0.9,
-        "s11_db":      -14.0 + 20.0 * 0.04,
-        "rollett_k":   least_k,
-        "k_eff":       (11 * g15 / g0 - 1) / 10,
-        "s21_2p40_db": gain[0] - edge_fall,
-        "s21_2p44_db": gain[0],
-        "s21_2p48_db": gain[0] - CURVATURE_DB * ((2.48e9 - PEAK_HZ) ** 2
-                                                 - (2.44e9 - PEAK_HZ) ** 2),
-        "f_peak_ghz":  PEAK_HZ / 1e9,
-        "nf_c15_db":   3.4,
-        "s21_c15_db":  gain[15],
-        "s11_c0_db":   -16.0,
-        "step_7_8_db": gain[7] - gain[8],
+        "s21_db":           band_gain_db(0, 2.40e9),
+        "range_db":         gain[0] - gain[15],
+        "step_db":          0.25,
+        "nf_db":            2.5,
+        "nf_rise_db":       0.9,
+        "s11_db":           -14.0 + 20.0 * 0.04,
+        "rollett_k":        least_k,
+        "k_eff":            (11 * g15 / g0 - 1) / 10,
+        "s21_2p40_db":      band_gain_db(0, 2.40e9),
+        "s21_2p44_db":      gain[0],
+        "s21_2p48_db":      band_gain_db(0, 2.48e9),
+        "f_peak_ghz":       PEAK_HZ / 1e9,
+        "nf_c15_db":        3.4,
+        "s21_c15_db":       gain[15],
+        "s11_c0_db":        -16.0,
+        "step_7_8_db":      gain[7] - gain[8],
+        "f_peak_c15_ghz":   PEAK_C15_HZ / 1e9,
+        "range_2p40_db":    band_gain_db(0, 2.40e9) - band_gain_db(15, 2.40e9),
+        "range_2p48_db":    band_gain_db(0, 2.48e9) - band_gain_db(15, 2.48e9),
+        "phase_spread_deg": PHASE_DEG.max() - PHASE_DEG.min(),
+        "av_outp":          AV_OUTP,
     }
     assert list(figures) == list(expected)
     for name, value in expected.items():
@@ -335,7 +380,7 @@ def test_rf_cli_peak_at_sweep_end(rf_copy):
     write_two_port(rf_copy, "band", 0, BAND, rising)
     result = run_module("measure.rf", rf_copy, "--m2-fingers", 6)
     assert result.returncode == 0, result.stderr
-    assert "warning" in result.stderr and "end" in result.stderr
+    assert "warning" in result.stderr and "code 00" in result.stderr and "end" in result.stderr
     figures = figures_of(result.stdout)
     assert figures["f_peak_ghz"] == pytest.approx(2.90)
 
@@ -392,6 +437,13 @@ GARBLINGS = {
         [("onoise_spectrum", np.ones(3) * 1e-9)]), "noise"),
     "band too narrow": (lambda run: [write_two_port(
         run, "band", 10, BAND[:95], synthetic_s(10, BAND[:95]))], "2.48"),
+    "missing outp file": (lambda run: (run / "ac_outp_c00.dat").unlink(), "ac_outp_c00.dat"),
+    "outp wrong node": (lambda run: write_outp(run, BAND, "v(xdut.outn)"), "v(xdut.outp)"),
+    "outp two vectors": (lambda run: write_wrdata(
+        run / "ac_outp_c00.dat", "frequency", BAND,
+        [(name, np.ones(BAND.size, dtype=complex)) for name in ("v(xdut.outp)", "v(rfout)")]),
+        "alone"),
+    "outp off grid": (lambda run: write_outp(run, BAND + 2.5e6), "2.4400"),
 }
 
 
@@ -426,11 +478,16 @@ def test_steps_cli(tmp_path, worst_first):
     result = run_module("measure.steps", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert list(figures) == ["range_db", "step_db", "step_7_8_db", "smallest_step_db"]
+    gain_names = [f"gain_c{code:02d}_db" for code in range(16)]
+    step_names = [f"step_{code:02d}_{code + 1:02d}_db" for code in range(15)]
+    assert list(figures) == (["range_db", "step_db", "step_7_8_db", "smallest_step_db"]
+                             + gain_names + step_names)
     assert figures["range_db"] == pytest.approx(gains[0] - gains[15], abs=1e-5)
     assert figures["step_db"] == pytest.approx(-0.1, abs=1e-5)
     assert figures["smallest_step_db"] == figures["step_db"]
     assert figures["step_7_8_db"] == pytest.approx(0.45, abs=1e-5)
+    assert [figures[name] for name in gain_names] == pytest.approx(gains, abs=1e-5)
+    assert [figures[name] for name in step_names] == pytest.approx(falls, abs=1e-5)
 
 
 def test_steps_cli_missing_code(tmp_path):

@@ -6,7 +6,7 @@ The ngspice benches write their vectors with `wrdata` (`wr_singlescale` and `wr_
 
 | Command | Bench | Files read |
 | --- | --- | --- |
-| `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 15 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `noise_contrib_cNN.dat` where present |
+| `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 15 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `ac_outp_c00.dat`, `noise_contrib_cNN.dat` where present |
 | `python3 -m measure.steps RUNDIR` | steps | `ac_c00.dat` to `ac_c15.dat` |
 | `python3 -m measure.tran RUNDIR --vs-peak V --f0 HZ --periods N` | tran | `tran.dat` |
 
@@ -20,6 +20,8 @@ The AC files hold exactly two complex vectors, V(NODE1) and then V(NODE2), with 
 | --- | --- | --- |
 | port 1 (`_p1_`) | S11 = 2 V(NODE1) - 1 | S21 = 2 V(NODE2) |
 | port 2 (`_p2_`) | S22 = 2 V(NODE2) - 1 | S12 = 2 V(NODE1) |
+
+The rf bench also writes `ac_outp_c00.dat` from the port 1 band sweep at code 0. It holds exactly one complex vector, `v(xdut.outp)`, the voltage on the core's output node OUTP with the same AC 1 source behind 50 ohm.
 
 The band sweep must hold 2.40, 2.44 and 2.48 GHz within 1 Hz. The noise file holds `onoise_spectrum` alone, at points that are also band points.
 
@@ -46,10 +48,21 @@ The rf command prints the figures below. Band figures take 2.40 to 2.48 GHz with
 | `nf_c15_db`, `s21_c15_db` | NF and S21 at code 15 |
 | `s11_c0_db` | S11 at code 0 |
 | `step_7_8_db` | S21(7) - S21(8) |
+| `f_peak_c15_ghz` | as `f_peak_ghz`, at code 15 |
+| `range_2p40_db`, `range_2p48_db` | as `range_db`, at 2.40 and 2.48 GHz |
+| `phase_spread_deg` | greatest less least phase of S21 over the 16 codes, unwrapped in code order |
+| `av_outp` | \|V(OUTP)\| at code 0, a plain ratio to the 1 V open-circuit source |
 
-A peak on the first or last point of the sweep is printed as that point, with a warning on stderr. For every code with a contribution file, the rf command also writes `noise_contrib_cNN.txt` into the run folder. It lists the devices at 2.44 GHz, largest first, with the output noise density, the share of N_out and the part of F - 1 of each, and a total line.
+The phase spread can't exceed 360 degrees. A larger unwrapped spread is an error.
 
-The steps command reads one port 1 drive at 2.44 GHz for each code and prints `range_db`, `step_db`, `step_7_8_db` and `smallest_step_db` (equal to `step_db`), defined as for the rf bench.
+A peak (at code 0 or code 15) on the first or last point of the sweep is printed as that point, with a warning on stderr. For every code with a contribution file, the rf command also writes `noise_contrib_cNN.txt` into the run folder. It lists the devices at 2.44 GHz, largest first, with the output noise density, the share of N_out and the part of F - 1 of each, and a total line.
+
+The steps command reads one port 1 drive at 2.44 GHz for each code and prints `range_db`, `step_db`, `step_7_8_db` and `smallest_step_db` (equal to `step_db`), defined as for the rf bench. It then prints the whole step table given below.
+
+| Figure | Definition |
+| --- | --- |
+| `gain_c00_db` to `gain_c15_db` | S21 of each code |
+| `step_00_01_db` to `step_14_15_db` | S21(c) - S21(c+1), negative where the gain rises |
 
 The tran command takes `v(rfout)` over the last `--periods` whole periods of `--f0`. The record is interpolated with a cubic spline onto 128 points a period, and the tone and its harmonics are found by single-bin DFTs. It prints the figures below. A record shorter than the periods asked is an error.
 
@@ -60,4 +73,4 @@ The tran command takes `v(rfout)` over the last `--periods` whole periods of `--
 
 ## 4. Tests
 
-`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and a VCCS, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s.
+`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and controlled sources, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s.
