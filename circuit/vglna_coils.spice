@@ -9,8 +9,8 @@
 .param f0 = 2.44e9 q = 10 twopi = 6.283185307
 .param lgate = 11.85n  $ tunes Cgs + CGS with Cin to 2.44 GHz
 .param ldeg  = 0.30n   $ Re Zin near 50 ohm across the codes
-.param lpri  = 3.10n   $ Q w0 Lpri = 475 ohm of tank before loading
-.param lsec  = 1.10n   $ measured k_eff = 0.30 at tt (see below)
+.param lpri  = 5.00n   $ Q w0 Lpri = 767 ohm: tank and buffer noise small at code 15
+.param lsec  = 1.60n   $ range and rise balanced at ss_hot (see below)
 .param kpri  = 0.3
 
 * gate coil
@@ -27,9 +27,9 @@ RLP  NLP   VDD   {twopi*f0*lpri/q}
 LS   OUTS  NLS   {lsec}
 RLS  NLS   VDD   {twopi*f0*lsec/q}
 KPS  LP    LS    {kpri}
-* Lsec is set on the measured k_eff = ((1 + alpha) G15/G0 - 1)/alpha, not on
-* k sqrt(Lsec/Lpri)/(1 - w0^2 Lsec C_OUTS), which reads 0.20 here. The swing of X
-* at code 0 (M1's Cgd and the capacitance at X) and the tank's shape at code 15
-* add about 0.1 to the coupling that the gain law sees.
+* Lsec is set on the range and noise-figure rise at the worst corner (ss_hot),
+* read through the measured k_eff = ((1 + alpha) G15/G0 - 1)/alpha (0.26 at tt),
+* not on k sqrt(Lsec/Lpri)/(1 - w0^2 Lsec C_OUTS), which reads 0.20 here. A larger
+* Lsec trades range for a smaller rise.
 
 .ends vglna_coils

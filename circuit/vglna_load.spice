@@ -4,8 +4,9 @@
 
 .subckt vglna_load OUTP VSS
 
-XCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=24.15 l=24.15
-* 1.2 pF: with the devices, wire and the reflected secondary, the tank of
-* 3.1 nH peaks between 2.41 (code 0) and 2.46 GHz (code 15)
+XCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+* 0.52 pF: with the devices and wire the 5 nH tank peaks at 2.62 GHz at tt,
+* code 0, so the band stays below the peak at ss with the MIM high (2.53 GHz)
+* and ff is not pushed far past it (2.71 GHz); the best worst case of both
 
 .ends vglna_load

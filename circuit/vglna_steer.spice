@@ -10,10 +10,11 @@
 .subckt vglna_steer X OUTP OUTS GM2 GB3 GB2 GB1 GB0 VSS
 
 * ---- main cascode ----
-XM2  OUTP  GM2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=3 ad=10.44 as=10.44 pd=72.87 ps=72.87
-* 3 fingers: alpha = 10 at code 15; 24 um fingers keep X low-impedance enough at
-* code 0 that M1's Cgd feedback stays small, and the low threshold keeps X near
-* 0.93 V at tt (0.70 V at ss_cold)
+XM2  OUTP  GM2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 2 fingers: alpha = 15 at code 15, so M2 carries 0.25 mA there and its noise,
+* the largest part of F - 1 at code 15, falls; 24 um fingers keep X low-impedance
+* enough at code 0 that M1's Cgd feedback stays small, and the low threshold
+* keeps X clear of M1's saturation at ss_cold
 
 * ---- steering cells ----
 * bit k has 2^k cells of 2 fingers, each cell its own instance
@@ -39,10 +40,9 @@ XDUM0  VSS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=3.48 
 XDUM1  VSS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
 
 * ---- gate decoupling ----
-* 0.30 pF a finger: over ten times a finger's Cgs (about 25 fF)
+* 0.30 pF a finger: over ten times a finger's Cgs (about 25 fF); M2 has two
 XDM2_0  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XDM2_1  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XDM2_2  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD0_0_0  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD0_0_1  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD1_0_0  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
