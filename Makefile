@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
-.PHONY: all setup rf tran steps pins corners test clean
+.PHONY: all setup rf tran steps pins corners crossings mismatch-ss test clean
 
 all: setup rf tran
 
@@ -21,6 +21,19 @@ rf tran steps pins:
 corners:
 	signoff sim $(CONFIG) rf
 	signoff sim $(CONFIG) tran
+
+# ---- crossings of process, passives, supply and temperature, outside CI ----
+CROSSINGS := ss_rclow,ff_rchigh,ff_lowv_hot,ss_highv_cold
+crossings:
+	signoff sim benches/crossings.toml rf --corner $(CROSSINGS)
+	@cat build/signoff/crossings.sim.rf/spec/table.md
+	signoff sim benches/crossings.toml tran --corner $(CROSSINGS)
+	@cat build/signoff/crossings.sim.tran/spec/table.md
+
+# ---- mismatch steps at the slow hot corner, outside CI ----
+mismatch-ss:
+	signoff sim $(CONFIG) steps --corner ss_hot --samples 30
+	@cat $(SIM).steps/spec/table.md
 
 # ---- the test command ----
 test:
