@@ -12,10 +12,7 @@ XMB1  IREF  IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 XCB1  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF: shorts the mirror's noise before the gate feed
 
-XRG   IREF  G  VSS  sky130_fd_pr__res_high_po w=0.69 l=20
-* 10 kohm: 0.05 of F - 1 at code 0, and the gate feed settles within 300 ns
-
-* estimated wire loads
-CWIREF  IREF  VSS  10f
+XRG   IREF  G  VSS  sky130_fd_pr__res_high_po_0p69 l=20
+* 10.2 kohm: 0.07 of F - 1 at code 0, and the gate feed settles within 300 ns
 
 .ends vglna_bias

@@ -13,6 +13,12 @@ XM1 X G S VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40
 * 40 x 4 um, 4 mA: gm near 45 mS, and a small Cgd, because X swings at code 0
 * and M1's Cgd feeds that swing back to G
 
+* row-end dummies, off, sharing the end source strips
+XDM1_0 S VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=0.58 as=1.06 pd=4.29 ps=4.53
+XDM1_1 S VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=0.58 as=1.06 pd=4.29 ps=4.53
+
 * gate-source extension
 XCGS G S sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * 0.10 pF: with M1's own Cgs, Lg stays under 12 nH and the input Q low,
@@ -21,11 +27,5 @@ XCGS G S sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * DC block
 XCIN RFG G sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 3.2 pF: about ten times Cgs with CGS, so the loop resonance hardly moves
-
-* estimated wire loads
-CWRFG  RFG VSS 30f
-CWG    G   VSS 15f
-CWS    S   VSS 15f
-CWX    X   VSS 20f
 
 .ends vglna_input

@@ -38,9 +38,9 @@ XC3_6  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as
 XC3_7  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ---- dummies ----
-* one at each end of the row, off, on its own diffusion
-XDUM0  VSS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
-XDUM1  VSS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+* one at each end of the row, off, sharing the end drain strip (OUTS)
+XDUM0  OUTS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=6.36 pd=24.29 ps=24.53
+XDUM1  OUTS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=6.36 pd=24.29 ps=24.53
 
 * ---- gate decoupling ----
 * 0.30 pF a finger: over ten times a finger's Cgs (about 25 fF); M2 has two
@@ -76,10 +76,5 @@ XD3_6_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD3_6_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD3_7_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD3_7_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* ---- estimated wire loads ----
-CWX     X     VSS  20f
-CWOUTS  OUTS  VSS  20f
-CWOUTP  OUTP  VSS  10f
 
 .ends vglna_steer
