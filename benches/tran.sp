@@ -3,6 +3,9 @@ vglna tran: power-up, -50 dBm tone at code 0, gain and supply power
 * tran.sp    Transient from power-up with a 2.44 GHz tone
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
+.include circuit/vglna_coils.spice
+.include circuit/vglna_gates.spice
+.include circuit/vglna_buffer.spice
 .include circuit/vglna.spice
 
 * ---- supply ramped from zero, and reference ----

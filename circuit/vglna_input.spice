@@ -25,7 +25,8 @@ XCGS G S sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * which keeps the Miller feedback from X small at code 0
 
 * DC block
-XCIN RFG G sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* 3.2 pF: about ten times Cgs with CGS, so the loop resonance hardly moves
+XCIN G RFG sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.2 pF: about ten times Cgs with CGS, so the loop resonance hardly moves;
+* bottom plate on RFG, where its 28 fF to substrate sits ahead of the series cap
 
 .ends vglna_input
