@@ -57,3 +57,88 @@ sweep, where the least K over all codes is still 7.3 (ff_cold).
 
 Fix: none in the circuit. The budget is recorded as missed in the design review
 table, and the range is held by the measured k_eff.
+
+5. No margin at ss_hot before drawing
+=====================================
+
+The first whole circuit gave a range of 8.06 dB and a noise-figure rise of
+1.49 dB at ss_hot, against rows of 8 and 1.5 dB, before any layout
+capacitance (rf at the five corners, schematic). The tank of 3.1 nH was
+tuned low (code-0 peak 2.41 GHz at tt, 2.30 GHz at ss_hot), so at ss with the
+MIM high the band sat above both peaks and the gain to OUTP fell to about 14.
+At code 15 the main cascode gave 0.44 of F - 1 and the primary's loss and the
+buffer 0.35 together; the last two grow with the square of the range against
+the gain to OUTP.
+
+Fix: M2 of 2 fingers, the primary raised to 5 nH with Lsec 1.6 nH, and C_P cut
+to 0.52 pF so that the tank sits above the band at every corner. The worst
+range became 9.28 dB and the worst rise 1.08 dB. The attempts that did not
+work (tuning alone, longer cascodes) and the figures before and after at every
+corner are in the margin record (Changes for margin, Sections 2 and 3).
+
+6. S11 of -6.4 dB at code 0 in the ff crossing with the MIMs high
+=================================================================
+
+The crossing of ff devices with the resistors and capacitors high (1.98 V,
+-40 C) gave S11 of -6.4 dB at code 0 and 2.48 GHz, with an input impedance of
+45 + j52 ohm (rf, schematic). Codes 1 to 15 stayed below -13 dB. At code 0
+only M2 holds X, and the tank shows through it at X as about Z_L/(gm2 ro2);
+M1's Cgd turns the swing of X into extra gate capacitance, so the input turns
+inductive. A copy with OUTP held at AC ground gave -14.3 dB at the same point.
+The larger primary of failure 5 made this worse, and M2 of 3 fingers did not
+help (-6.4 dB).
+
+Fix: cascode fingers of L = 0.2 um, which double gm ro, and the gate coil
+lowered to 11.6 nH to centre the match between code 0 and code 15; Lsec
+1.35 nH and C_P 0.54 pF reset the range and the rise. The crossing gave
+-8.96 dB, and the worst S11 of the five corners is -9.45 dB (ff_hot). The rise
+at tt grew from 0.99 to 1.05 dB (Changes for margin, Section 4).
+
+7. The response at code 15 peaks above the response at code 0
+=============================================================
+
+The peak of S21 at code 15 lies 2 to 4 percent above the peak at code 0 at
+every corner, so the range read at 2.44 GHz depends on the tank's tuning. The
+cause was found with diagnostic copies of the circuit (M2 of 2 fingers,
+Lpri 3.1 nH, C_P 1.17 pF, rf at tt), one change each, as given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Copy
+     - Peak, code 0 (GHz)
+     - Peak, code 15 (GHz)
+     - Shift
+   * - reference copy
+     - 2.425
+     - 2.480
+     - 2.3 %
+   * - k = 0 (no coupling)
+     - 2.435
+     - 2.490
+     - 2.3 %
+   * - gate decoupling ten times larger
+     - 2.435
+     - 2.480
+     - 1.8 %
+   * - cascode fingers of L = 0.30 um
+     - 2.455
+     - 2.480
+     - 1.0 %
+
+With the input at AC ground, the impedance at OUTP peaks at 2.438 GHz at
+code 0 and 2.482 GHz at code 15, and the transimpedance from a current driven
+into OUTS alone peaks at the same frequencies (2.440 and 2.483 GHz), so the
+coupled path adds no shift of its own. At 2.44 GHz the admittance at OUTP is
+44.6 fF and 0.40 mS larger at code 0 than at code 15. At code 0 M2 carries all
+of M1's current with a low ro, and its source X is capacitive (near 0.9 pF),
+so its drain shows C_X/(1 + gm2 ro2) in series with ro2. At code 15 X is held
+by the steering cells and M2 carries 0.25 mA, and the load vanishes. The
+shift is the main cascode's output admittance at code 0, with a smaller part
+from the gate decoupling.
+
+Fix: none needed in the circuit. The tank is tuned for the best worst case
+of ss and ff with the shift included, and the longer cascodes of failure 6
+halve it. The rf bench prints both peaks at every corner.

@@ -1,0 +1,294 @@
+==================
+Changes for margin
+==================
+
+The first whole circuit met every binding row at the five corners on the
+schematic, but with a range of 8.06 dB and a noise-figure rise of 1.49 dB at
+ss_hot, before any layout capacitance. The margin aims before drawing are a
+range of at least 8.5 dB, a rise of at most 1.35 dB and S11 of at most -9 dB
+at every corner, with the smallest step at least 0.03 dB. This page records
+each change made for that margin, with its figures before and after at every
+corner.
+
+Every figure comes from the ``rf`` bench on the schematic. The committed
+states were run by ``signoff sim signoff/vglna.toml rf``. The attempts that
+were not kept were run on copies of the circuit with one or two values
+changed, through the same bench, and none of those copies is committed.
+
+1. Starting point
+=================
+
+The landed circuit had M2 of 3 fingers, C_P of 1.17 pF, Lpri 3.1 nH,
+Lsec 1.1 nH and cascode fingers of L = 0.15 um. Its figures are given in the
+table below (peak is the code-0 peak of S21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Peak (GHz)
+   * - tt
+     - 25.44
+     - 8.82
+     - 0.075
+     - 2.16
+     - 1.19
+     - -13.1
+     - 11.5
+     - 2.410
+   * - ss_hot
+     - 20.34
+     - 8.06
+     - 0.111
+     - 2.67
+     - 1.49
+     - -16.1
+     - 18.7
+     - 2.304
+   * - ss_cold
+     - 21.86
+     - 8.30
+     - 0.104
+     - 1.77
+     - 1.08
+     - -17.1
+     - 16.2
+     - 2.301
+   * - ff_hot
+     - 24.65
+     - 10.51
+     - 0.097
+     - 2.45
+     - 1.27
+     - -10.2
+     - 8.35
+     - 2.517
+   * - ff_cold
+     - 27.33
+     - 10.85
+     - 0.085
+     - 1.64
+     - 0.83
+     - -10.4
+     - 7.28
+     - 2.509
+
+2. Attempts
+===========
+
+Three ways were tried before one met the aims. Each line of the table below
+gives the worst range and the worst rise over the five corners, with the
+corner where each fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Copy
+     - Worst range (dB)
+     - Worst rise (dB)
+     - Worst S11 (dB)
+   * - 1a. M2 of 2 fingers, C_P 1.17 pF
+     - 7.71 (ss_hot)
+     - 1.35 (ss_hot)
+     - -10.2
+   * - 1b. M2 of 2 fingers, C_P 1.06 pF
+     - 7.92 (ss_hot)
+     - 1.24 (ss_hot)
+     - -10.1
+   * - 1c. M2 of 2 fingers, C_P 0.97 pF
+     - 9.13 (ss_hot)
+     - 1.35 (ff_hot)
+     - -10.1
+   * - 2a. 1a with cascodes of L = 0.30 um, Lsec 0.8 nH, C_P 1.10 pF
+     - 7.60 (ss_hot)
+     - 1.44 (ss_hot)
+     - -11.1
+   * - 2b. 1a with cascodes of L = 0.30 um, Lsec 0.7 nH, C_P 1.10 pF
+     - 8.07 (ss_hot)
+     - 1.63 (ss_hot)
+     - -11.1
+   * - 2c. 1a with cascodes of L = 0.25 um, Lsec 0.85 nH, C_P 1.10 pF
+     - 7.86 (ss_hot)
+     - 1.40 (ss_hot)
+     - -10.8
+   * - 3a. 1a with Lpri 3.6 nH, Lsec 1.15 nH, C_P 0.84 pF
+     - 9.02 (ss_hot)
+     - 1.31 (ff_hot)
+     - -10.1
+   * - 3b. 1a with Lpri 4.0 nH, Lsec 1.28 nH, C_P 0.73 pF
+     - 9.07 (ss_hot)
+     - 1.23 (ff_hot)
+     - -10.1
+   * - 3c. 1a with Lpri 4.5 nH, Lsec 1.40 nH, C_P 0.62 pF
+     - 9.21 (ss_hot)
+     - 1.18 (ss_hot)
+     - -10.1
+   * - 3d. 1a with Lpri 5.0 nH, Lsec 1.70 nH, C_P 0.52 pF
+     - 8.99 (ss_hot)
+     - 1.00 (ss_hot)
+     - -9.7
+   * - 3e. 1a with Lpri 6.0 nH, Lsec 2.0 nH, C_P 0.40 pF
+     - 8.96 (ss_hot)
+     - 0.91 (ss_hot)
+     - -9.2
+
+Tuning alone (1a to 1c) moves the worst case between ss_hot and ff_hot and
+meets the range aim only with the tank tuned high, where the rise at ff_hot
+stays at 1.35 dB. Longer cascodes (2a to 2c) trade range for rise along the
+same line as Lsec does, so they buy nothing. A larger primary (3a to 3e) is
+the lever that works: at code 15 the tank's loss and the buffer add noise at
+OUTP in proportion to the square of the range, and a larger Lpri raises the
+tank's impedance (Q w0 Lpri) and the gain to OUTP against it. At 6 nH the
+input match at code 0 starts to suffer (Section 4), so 5 nH was kept.
+
+3. Change 1: M2 of 2 fingers, Lpri 5.0 nH, Lsec 1.6 nH, C_P 0.52 pF
+=====================================================================
+
+M2 of 2 fingers gives alpha = 15, so M2 carries 0.25 mA at code 15 and its
+noise, the largest part of F - 1 there, falls. The tank of 5 nH is tuned so
+that the code-0 peak sits at 2.52 GHz at ss_hot and 2.71 GHz at ff_hot, the
+best worst case of the two, and Lsec was set between range and rise. The
+figures after the change are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Peak (GHz)
+   * - tt
+     - 24.72
+     - 10.40
+     - 0.088
+     - 2.19
+     - 0.99
+     - -11.1
+     - 5.17
+     - 2.624
+   * - ss_hot
+     - 24.99
+     - 9.28
+     - 0.080
+     - 2.67
+     - 1.08
+     - -10.8
+     - 7.74
+     - 2.525
+   * - ss_cold
+     - 26.89
+     - 9.86
+     - 0.072
+     - 1.78
+     - 0.80
+     - -9.7
+     - 6.40
+     - 2.517
+   * - ff_hot
+     - 23.40
+     - 10.46
+     - 0.091
+     - 2.49
+     - 1.08
+     - -10.0
+     - 4.42
+     - 2.713
+   * - ff_cold
+     - 26.21
+     - 10.73
+     - 0.085
+     - 1.67
+     - 0.69
+     - -10.3
+     - 3.77
+     - 2.696
+
+Every aim was met. The crossing of ff devices with the MIMs high then gave
+S11 of -6.4 dB at code 0 (Section 4).
+
+4. Change 2: cascodes of L = 0.2 um, Lg 11.6 nH, Lsec 1.35 nH, C_P 0.54 pF
+===========================================================================
+
+At code 0 only M2 holds X, and the tank shows through it at X as about
+Z_L/(gm2 ro2). M1's Cgd turns that swing into extra gate capacitance, so the
+input turns inductive at code 0, most with ff devices and the MIMs high
+(ff_rchigh, 1.98 V, -40 C): S11 was -6.4 dB at 2.48 GHz, with 45 + j52 ohm.
+A copy with OUTP held at AC ground gave -14.3 dB at the same point, which
+confirms the path. Cascode fingers of L = 0.2 um double gm ro, Lg was lowered
+to centre the match between code 0 (inductive at the top of the band) and
+code 15 (capacitive at the bottom), and Lsec and C_P were reset for range
+and rise. The figures after the change are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Peak (GHz)
+   * - tt
+     - 24.30
+     - 10.27
+     - 0.105
+     - 2.21
+     - 1.05
+     - -11.7
+     - 6.78
+     - 2.635
+   * - ss_hot
+     - 25.00
+     - 9.15
+     - 0.096
+     - 2.71
+     - 1.19
+     - -12.9
+     - 10.4
+     - 2.515
+   * - ss_cold
+     - 27.19
+     - 9.98
+     - 0.092
+     - 1.78
+     - 0.83
+     - -11.8
+     - 8.42
+     - 2.511
+   * - ff_hot
+     - 22.18
+     - 9.96
+     - 0.107
+     - 2.55
+     - 1.19
+     - -9.5
+     - 5.59
+     - 2.769
+   * - ff_cold
+     - 25.20
+     - 10.50
+     - 0.106
+     - 1.68
+     - 0.71
+     - -9.8
+     - 4.50
+     - 2.767
+
+S11 at ff_rchigh became -8.96 dB. The rise at tt grew from 0.99 to 1.05 dB,
+so the stretch row at typical (at most 1.0 dB) is missed again.
