@@ -2,15 +2,20 @@
 # Makefile    Set-up, typical benches and the test command
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
-.PHONY: all setup rf tran steps pins corners crossings mismatch-ss test clean
+.PHONY: all setup layout rf tran steps pins corners crossings mismatch-ss test clean
 
 all: setup rf tran
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ---- drawn core: build/gds/vglna_core.gds and doc/vglna_core.png ----
+layout:
+	$(KLAYOUT_PYTHON) layout/vglna_core.py
 
 # ---- one bench at typical, results table printed ----
 rf tran steps pins:

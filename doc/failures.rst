@@ -142,3 +142,24 @@ from the gate decoupling.
 Fix: none needed in the circuit. The tank is tuned for the best worst case
 of ss and ff with the shift included, and the longer cascodes of failure 6
 halve it. The rf bench prints both peaks at every corner.
+
+8. Negative input resistance near 7.2 GHz on the extracted core
+===============================================================
+
+The first extraction of the drawn core gave a least Rollett K of -6.3 at tt
+(rf, extracted core), at 7.24 GHz for codes 6 to 12, with |S11| up to 1.3.
+The schematic had given 6.8. The extraction found 121 fF between X and OUTS,
+almost all of it between the neighbouring source and drain strips of the
+cascode row. The secondary resonates near 7.2 GHz with the OUTS capacitance,
+where its coil's series resistance, fixed for Q = 10 at 2.44 GHz, leaves a Q of
+about 30. Through the coupling X turns inductive there, and M1's Cgd turns
+that into negative resistance at the gate. In copies of the extracted
+netlist the coupling was set to other values: 60 and 80 fF left K at 6.1 and
+6.0, and 100 fF gave -5.3, so the threshold lay near 90 fF.
+
+Fix: a damping network on OUTS in the load block, 1 kohm of res_high_po in
+series with 0.2 pF of MIM to VSS, which lowers the secondary's Q at 7.2 GHz to
+about 10 and costs nothing measurable at 2.44 GHz (NF 2.25 dB at tt before and
+after). With it the least K on the extracted core was 3.6 (ff_cold) and K
+stayed at 1.5 with the coupling raised to 160 fF. The layout was also redrawn
+to cut the coupling where that was cheap.
