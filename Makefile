@@ -30,10 +30,12 @@ corners:
 # ---- crossings of process, passives, supply and temperature, outside CI ----
 CROSSINGS := ss_rclow,ff_rchigh,ff_lowv_hot,ss_highv_cold
 crossings:
-	signoff sim benches/crossings.toml rf --corner $(CROSSINGS)
-	@cat build/signoff/crossings.sim.rf/spec/table.md
-	signoff sim benches/crossings.toml tran --corner $(CROSSINGS)
-	@cat build/signoff/crossings.sim.tran/spec/table.md
+	@status=0; \
+	signoff sim benches/crossings.toml rf --corner $(CROSSINGS) || status=1; \
+	cat build/signoff/crossings.sim.rf/spec/table.md; \
+	signoff sim benches/crossings.toml tran --corner $(CROSSINGS) || status=1; \
+	cat build/signoff/crossings.sim.tran/spec/table.md; \
+	exit $$status
 
 # ---- mismatch steps at the slow hot corner, outside CI ----
 mismatch-ss:
