@@ -163,3 +163,17 @@ about 10 and costs nothing measurable at 2.44 GHz (NF 2.25 dB at tt before and
 after). With it the least K on the extracted core was 3.6 (ff_cold) and K
 stayed at 1.5 with the coupling raised to 160 fF. The layout was also redrawn
 to cut the coupling where that was cheap.
+
+9. S11 of -7.75 dB in the ff crossing on the extracted core
+============================================================
+
+With the core drawn, the crossing of ff devices with the MIMs high gave S11 of
+-7.75 dB at code 0 and 2.48 GHz again (``make crossings``, extracted core).
+The extraction added 137 fF between G and RFG (Cin's fringe, about 4 percent
+of its value), 27 fF from RFG and 14 fF from G to VSS, and these moved the
+input's resonance down, so code 0 was inductive at the top of the band once
+more. Codes 6 to 15 were worst at 2.40 GHz with 9 to 13 dB to spare.
+
+Fix: the gate coil lowered from 11.6 to 11.15 nH, which centres the match
+between code 0 at 2.48 GHz and code 15 at 2.40 GHz. The crossing gave
+-9.0 dB, and the worst S11 of the five corners is -9.6 dB (ff_hot).

@@ -292,3 +292,137 @@ and rise. The figures after the change are given in the table below.
 
 S11 at ff_rchigh became -8.96 dB. The rise at tt grew from 0.99 to 1.05 dB,
 so the stretch row at typical (at most 1.0 dB) is missed again.
+
+5. Change 3 on the extracted core: damping, Lsec 1.30 nH, C_P 0.52 pF, Lg 11.15 nH
+==================================================================================
+
+The first extraction of the drawn core (Change 2 values, no damping) gave the
+figures in the table below (rf at the five corners, extracted core). K fell
+below 1 at three corners (failure note 8), and the range at ss_hot fell to
+8.44 dB because the extracted coupling raised k_eff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Peak (GHz)
+   * - tt
+     - 24.58
+     - 9.44
+     - 0.092
+     - 2.25
+     - 1.01
+     - -11.6
+     - -6.29
+     - 2.602
+   * - ss_hot
+     - 25.41
+     - 8.44
+     - 0.081
+     - 2.80
+     - 1.17
+     - -10.7
+     - 3.89
+     - 2.485
+   * - ss_cold
+     - 27.58
+     - 9.30
+     - 0.076
+     - 1.83
+     - 0.83
+     - -9.7
+     - -7.46
+     - 2.484
+   * - ff_hot
+     - 22.33
+     - 9.09
+     - 0.097
+     - 2.58
+     - 1.12
+     - -11.4
+     - -7.52
+     - 2.728
+   * - ff_cold
+     - 25.38
+     - 9.68
+     - 0.096
+     - 1.69
+     - 0.68
+     - -11.8
+     - 3.16
+     - 2.728
+
+The damping network on OUTS (1 kohm and 0.2 pF) was added to the load block
+and drawn, Lsec was lowered to 1.30 nH and C_P to 0.52 pF for the range at
+ss_hot, and the gate coil was lowered to 11.15 nH because the extracted input
+network left S11 at -7.75 dB in the ff crossing with the MIMs high (failure
+note 9). The figures after the change, from ``signoff sim signoff/vglna.toml
+rf`` on the extracted core, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Peak (GHz)
+   * - tt
+     - 23.86
+     - 9.81
+     - 0.099
+     - 2.21
+     - 1.09
+     - -11.6
+     - 5.37
+     - 2.637
+   * - ss_hot
+     - 24.58
+     - 9.01
+     - 0.090
+     - 2.75
+     - 1.24
+     - -12.8
+     - 8.05
+     - 2.521
+   * - ss_cold
+     - 26.77
+     - 9.85
+     - 0.086
+     - 1.79
+     - 0.88
+     - -11.6
+     - 6.58
+     - 2.520
+   * - ff_hot
+     - 21.80
+     - 9.41
+     - 0.102
+     - 2.54
+     - 1.22
+     - -9.6
+     - 4.57
+     - 2.764
+   * - ff_cold
+     - 24.87
+     - 9.99
+     - 0.101
+     - 1.66
+     - 0.73
+     - -10.0
+     - 3.76
+     - 2.764
+
+On the extracted core every margin aim holds: the range is at least 9.01 dB,
+the rise at most 1.24 dB and S11 at most -9.6 dB.

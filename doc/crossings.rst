@@ -1,0 +1,176 @@
+=========================
+Crossings outside the CI
+=========================
+
+The five corners of the sign-off tie the passives to the devices (resistors
+and capacitors high at ss, low at ff). The specification's ranges also allow
+the crossings below, which are run once outside CI from
+``benches/crossings.toml`` by ``make crossings``. Each crossing runs the
+``rf`` and ``tran`` benches of the whole amplifier, so every block is in the
+run.
+
+The crossings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_rclow
+     - ss
+     - 1.62
+     - 85
+     - low
+   * - ff_rchigh
+     - ff
+     - 1.98
+     - -40
+     - high
+   * - ff_lowv_hot
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ss_highv_cold
+     - ss
+     - 1.98
+     - -40
+     - high
+
+1. Schematic, before the core was drawn
+=======================================
+
+The first runs were made on the schematic with the core's estimated wire
+loads, at the state of Change 2 of the margin record (cascodes of L = 0.2 um,
+Lg 11.6 nH, Lsec 1.35 nH, C_P 0.54 pF). An earlier run at the state of
+Change 1 gave S11 of -6.4 dB in ff_rchigh, which was mended (failure note 6).
+The figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Tone gain (dB)
+     - Power (mW)
+   * - ss_rclow
+     - 20.2
+     - 10.13
+     - 0.114
+     - 2.80
+     - 1.33
+     - -9.1
+     - 7.04
+     - 20.98
+     - 8.18
+   * - ff_rchigh
+     - 29.6
+     - 9.48
+     - 0.078
+     - 1.64
+     - 0.68
+     - -9.0
+     - 6.68
+     - 30.17
+     - 11.53
+   * - ff_lowv_hot
+     - 19.9
+     - 9.86
+     - 0.106
+     - 2.71
+     - 1.34
+     - -9.3
+     - 6.69
+     - 20.69
+     - 7.76
+   * - ss_highv_cold
+     - 28.6
+     - 10.16
+     - 0.092
+     - 1.73
+     - 0.80
+     - -10.8
+     - 7.17
+     - 29.39
+     - 11.07
+
+Power in the table is taken at the crossing's own supply and temperature.
+At 1.8 V and 27 C, which is where the power row is read, the crossings took
+9.52 to 9.57 mW. Every row was met.
+
+2. Extracted core
+=================
+
+The crossings were run again with every bench on the extracted core, at the
+final state (Change 3 of the margin record). The first of these runs, with the
+gate coil still at 11.6 nH, gave S11 of -7.75 dB in ff_rchigh (failure note
+9). After the coil was lowered to 11.15 nH the figures were as given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - Range (dB)
+     - Least step (dB)
+     - NF (dB)
+     - Rise (dB)
+     - S11 (dB)
+     - K
+     - Tone gain (dB)
+     - Power (mW)
+   * - ss_rclow
+     - 19.6
+     - 9.61
+     - 0.110
+     - 2.84
+     - 1.35
+     - -9.1
+     - 5.06
+     - 20.46
+     - 8.01
+   * - ff_rchigh
+     - 29.3
+     - 9.26
+     - 0.071
+     - 1.61
+     - 0.72
+     - -9.0
+     - 5.75
+     - 29.99
+     - 11.80
+   * - ff_lowv_hot
+     - 19.5
+     - 9.30
+     - 0.101
+     - 2.72
+     - 1.35
+     - -9.4
+     - 5.30
+     - 20.36
+     - 7.92
+   * - ss_highv_cold
+     - 28.2
+     - 9.99
+     - 0.086
+     - 1.72
+     - 0.84
+     - -10.8
+     - 5.74
+     - 29.12
+     - 10.81
+
+At 1.8 V and 27 C the crossings took 9.36 to 9.72 mW. Every row was met. The
+closest figures are S11 in ff_rchigh (-9.0 dB against -8 dB) and the rise in
+ss_rclow and ff_lowv_hot (1.35 dB against 1.5 dB), where the tank sits
+highest above the band and the gain to OUTP is least (13.1 at ss_rclow).
