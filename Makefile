@@ -43,11 +43,14 @@ mismatch-ss:
 	@cat $(SIM).steps/spec/table.md
 
 # ---- the test command ----
-test:
+test: layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/vglna_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,56 +1,75 @@
 # nascent-steer
 
-nascent-steer is a 2.44 GHz variable-gain low-noise amplifier IP for the receive chain of a Bluetooth LE and 802.15.4 radio on SKY130 at 1.8 V. One inductively degenerated common-source stage feeds a main cascode and a binary-weighted array of 15 steering cascode cells. The steering cells drive the secondary of a transformer (k = 0.3) whose primary is the main cascode's resonant load, so the steered current couples back in phase instead of being dumped to the supply. The gain follows (1 + alpha k)/(1 + alpha), and the channel noise of the cascodes is partly cancelled, so a 4-bit static gain code gives close to 9 dB of range with a noise-figure rise near 1.2 dB. A source follower drives a 50 ohm test port. The technique is that of "CMOS Variable-Gain Low-Noise Amplifier Adopting Transformer-Based Noise Cancelling Technique for 5G NR FR2 Applications" (S. Kim, E. Kim, J. Kim, J. Han, IEEE Access, vol. 11, 2023), Sections II.A and II.B.
+nascent-steer is a 2.44 GHz variable-gain low-noise amplifier IP for the receive chain of a Bluetooth LE and 802.15.4 radio on SKY130 at 1.8 V. One inductively degenerated common-source stage feeds a main cascode of two fingers and a binary-weighted array of 15 steering cascode cells. The steering cells drive the secondary of a transformer (k = 0.3) whose primary is the main cascode's resonant load, so the steered current couples back in phase instead of being dumped to the supply. The gain follows (1 + alpha k)/(1 + alpha), and the channel noise of the cascodes is partly cancelled, so a 4-bit static gain code gives about 9.8 dB of range with a noise-figure rise near 1.1 dB at typical. A source follower drives a 50 ohm test port. The technique is that of "CMOS Variable-Gain Low-Noise Amplifier Adopting Transformer-Based Noise Cancelling Technique for 5G NR FR2 Applications" (S. Kim, E. Kim, J. Kim, J. Han, IEEE Access, vol. 11, 2023), Sections II.A and II.B.
 
 ## 1. Block diagram
 
-The top subcircuit `vglna` holds the drawn core `vglna_core`, the lumped coils and the test buffer.
+The top subcircuit `vglna` holds the drawn core `vglna_core`, the lumped coils, the gain-bit drivers and the test buffer.
 
 ```
             Lg        Cin                                 OUTP
 RFIN ──────/\/\──────||────┬── G ── M1 ── X ──┬── M2 ───────┬────── Lpri ──── VDD
                            │    │    │         │             ├── C_P ── VSS    ║ k = 0.3
                       Rbias  CGS   Ldeg        │             └── SF buffer ──||── RFOUT
-                           │    │    │         └── M3 array (1, 2, 4, 8 cells) ── OUTS ── Lsec ── VDD
-IREF ── bias mirror ───────┘    S   VSS            gates driven from B0..B3
+                           │    │    │         └── steering cells (1, 2, 4, 8) ── OUTS ── Lsec ── VDD
+IREF ── bias mirror ───────┘    S   VSS            gates GB0..GB3 from B0..B3     └── 1 k + 0.2 pF ── VSS
 ```
+
+The blocks are listed in the table below. Every block is one subcircuit in its own file under `circuit/`.
 
 | Block | Subcircuit | Contents |
 |---|---|---|
-| Input stage | `vglna_input` | M1 (nfet_01v8, 40 x 4 um, 4 mA), gate-source MIM CGS (0.10 pF), Cin (3.2 pF) |
-| Steering cascodes | `vglna_steer` | M2 (3 fingers) and 15 cells of 2 fingers, all 24 um nfet_01v8_lvt; one 0.30 pF MIM per finger gate; a two-inverter driver per bit and one tied high for M2; a weak pull-down per pin |
-| Transformer load | `vglna_load` | C_P (cap_mim_m3_1, 1.2 pF) |
-| Bias | `vglna_bias` | 1:40 mirror for M1 through a 10 kohm res_high_po, 1:15 mirror for the buffer sink |
-| Test buffer | `vglna_buffer` | nfet_01v8 source follower at 1.5 mA, 9.8 pF output DC block |
-| Coils | `vglna_coils` | Lg 11.85 nH, Ldeg 0.30 nH, Lpri 3.10 nH, Lsec 1.10 nH, k = 0.3, each with Q = 10 at 2.44 GHz |
+| Input stage | `vglna_input` | M1 (nfet_01v8, 40 x 4 um, 4 mA) with a dummy finger at each end, gate-source MIM CGS (0.10 pF), Cin (3.2 pF) |
+| Steering cascodes | `vglna_steer` | M2 (2 fingers) and 15 cells of 2 fingers, all 24 um nfet_01v8_lvt at L = 0.2 um, a dummy at each end of the row, one 0.30 pF MIM per finger gate |
+| Transformer load | `vglna_load` | C_P (cap_mim_m3_1, 0.52 pF) on OUTP, and 1 kohm of res_high_po with 0.2 pF of MIM that damp the secondary's resonance near 7.2 GHz |
+| Bias | `vglna_bias` | 1:40 mirror for M1 through 10.2 kohm of res_high_po, 1.8 pF on the reference |
+| Gain-bit drivers | `vglna_gates` | a two-inverter driver per bit and one tied high for M2's gate, a weak pull-down per pin |
+| Test buffer | `vglna_buffer` | nfet_01v8 source follower at 1.5 mA with its own copy of the reference and PMOS mirror, 9.8 pF output DC block |
+| Coils | `vglna_coils` | Lg 11.15 nH, Ldeg 0.30 nH, Lpri 5.0 nH, Lsec 1.30 nH, k = 0.3, each with Q = 10 at 2.44 GHz |
 
-The coils are ideal inductors with a series resistor, as the specification asks, and are kept outside the drawn core. Every other part is a SKY130 device. The nets carry estimated wire loads as plain capacitors until the core is drawn.
+The core (`vglna_core`: input stage, steering cascodes, load and bias) holds only NMOS devices, MIM capacitors and res_high_po on one substrate tie, and is drawn. The coils are ideal inductors with a series resistor, as the specification asks, and stay outside the drawn core with the drivers and the buffer, which are simulated from their netlists with estimated wire loads.
 
 ## 2. Results
 
-The table gives the specification's rows as last run by `signoff run signoff/vglna.toml` on the schematic (no layout is drawn yet), at the five corners of the configuration (tt, ss_hot, ss_cold, ff_hot, ff_cold) and over 30 mismatch samples at tt where the row asks for them. The typical column is the tt corner, and the worst column names the corner where the worst value fell.
+The table below gives the specification's rows at the five corners of the configuration (tt, ss_hot, ss_cold, ff_hot, ff_cold) and over 30 mismatch samples where a row asks for them. The extracted-core columns come from `signoff run signoff/vglna.toml`, in which the core is taken from its layout by Magic (capacitance only) and the coils, drivers and buffer from their netlists. The schematic column comes from the same command run on the schematic with estimated wire loads, before the core was drawn (Changes for margin, Section 4, at that state). The worst column names the corner where the worst value fell.
 
-| Row | Limit | Typical | Worst | Status |
-|---|---|---|---|---|
-| S21 at code 0, 2.40 to 2.48 GHz | at least 9 dB | 25.43 dB | 20.33 dB (ss_hot) | met on the schematic |
-| Gain range, code 0 to 15, 2.44 GHz | at least 8 dB | 8.82 dB | 8.06 dB (ss_hot) | met on the schematic |
-| Smallest step between codes | at least 0 dB | 0.075 dB | 0.075 dB (tt) | met on the schematic |
-| Gain range under mismatch, 30 samples | at least 8 dB | 8.74 to 8.90 dB | 8.74 dB | met on the schematic |
-| Smallest step under mismatch, 30 samples | at least 0 dB | 0.071 to 0.079 dB | 0.071 dB | met on the schematic |
-| Noise figure at code 0, 2.44 GHz | at most 5 dB | 2.16 dB | 2.67 dB (ss_hot) | met on the schematic |
-| Noise-figure rise, code 0 to 15 | at most 1.5 dB | 1.19 dB | 1.49 dB (ss_hot) | met on the schematic |
-| S11, band and all codes | at most -8 dB | -13.1 dB | -10.2 dB (ff_hot) | met on the schematic |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 11.5 | 7.28 (ff_cold) | met on the schematic |
-| Supply power at code 0, 1.8 V, 27 C | at most 22 mW | 9.93 mW | 10.39 mW (ff) | met on the schematic |
-| Tone gain from power-up, tt (function_tt) | at least 9 dB | 25.94 dB | | met on the schematic |
-| Tone gain from power-up, all corners | at least 9 dB | 25.94 dB | 21.43 dB (ss_hot) | met on the schematic |
-| Model S21 against the transistors | at most 0.5 dB | | | not run: no model yet |
-| Noise-figure rise at tt (stretch) | at most 1.0 dB | 1.19 dB | | missed on the schematic |
-| IIP3 at code 0 (stretch) | at least -12 dBm | | | not run: no model yet |
+| Row | Limit | Schematic, worst | Extracted core, typical | Extracted core, worst | Status |
+|---|---|---|---|---|---|
+| S21 at code 0, 2.40 to 2.48 GHz | at least 9 dB | 22.18 dB (ff_hot) | 23.86 dB | 21.80 dB (ff_hot) | met |
+| Gain range, code 0 to 15, 2.44 GHz | at least 8 dB | 9.15 dB (ss_hot) | 9.81 dB | 9.01 dB (ss_hot) | met |
+| Smallest step between codes | at least 0 dB | 0.092 dB (ss_cold) | 0.099 dB | 0.086 dB (ss_cold) | met |
+| Gain range under mismatch, 30 samples at tt | at least 8 dB | 10.17 dB | 9.74 to 9.91 dB | 9.74 dB | met |
+| Smallest step under mismatch, 30 samples at tt | at least 0 dB | 0.102 dB | 0.094 to 0.103 dB | 0.094 dB | met |
+| Noise figure at code 0, 2.44 GHz | at most 5 dB | 2.71 dB (ss_hot) | 2.21 dB | 2.75 dB (ss_hot) | met |
+| Noise-figure rise, code 0 to 15 | at most 1.5 dB | 1.19 dB (ss_hot) | 1.09 dB | 1.24 dB (ss_hot) | met |
+| S11, band and all codes | at most -8 dB | -9.45 dB (ff_hot) | -11.57 dB | -9.58 dB (ff_hot) | met |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 4.50 (ff_cold) | 5.37 | 3.76 (ff_cold) | met |
+| Supply power at code 0, 1.8 V, 27 C | at most 22 mW | 9.57 mW (ss) | 9.46 mW | 9.72 mW (ff) | met |
+| Tone gain from power-up, tt (function_tt) | at least 9 dB | 25.21 dB | 24.85 dB | | met |
+| Tone gain from power-up, all corners | at least 9 dB | 22.93 dB (ff_hot) | 24.85 dB | 22.58 dB (ff_hot) | met |
+| Model S21 against the transistors | at most 0.5 dB | | | | not run: no model yet |
+| Noise-figure rise at tt (stretch) | at most 1.0 dB | 1.05 dB | 1.09 dB | | missed |
+| IIP3 at code 0 (stretch) | at least -12 dBm | | | | not run: no model yet |
 
-The rf bench prints more figures for reading, taken from the same run. At tt they are a k_eff of 0.299 (((1 + alpha) G15/G0 - 1)/alpha with alpha = 10), S21 of 26.21 dB at 2.40 GHz, 26.08 dB at 2.44 GHz and 25.43 dB at 2.48 GHz, and a gain peak at code 0 of 2.410 GHz. The steps bench gives a 7-to-8 step of 0.21 to 0.29 dB over the 30 mismatch samples. The rows that are not met stand in `signoff/pending`, with everything of the specification that is not built yet (the drawn core, the model, the planted faults, the datasheet and the crossings outside CI).
+The configuration adds rows of its own, given in the table below (extracted core, same run).
 
-## 3. Ports
+| Row | Limit | Extracted core, worst |
+|---|---|---|
+| Smallest step, every corner | at least 0.03 dB | 0.086 dB (ss_cold) |
+| Smallest step under mismatch, 30 samples at each corner | at least 0.03 dB | 0.081 dB (ss_cold) |
+| Gain range under mismatch, 30 samples at each corner | at least 8 dB | 8.90 dB (ss_hot) |
+
+signoff labels these rows "on the schematic" because the coils, drivers and buffer have no layout, and its note lists them; the core's figures come from its extraction. The rf bench prints more figures for reading from the same run. On the extracted core at tt they are k_eff 0.278 (((1 + alpha) G15/G0 - 1)/alpha with alpha = 15), S21 of 23.86, 24.79 and 25.73 dB at 2.40, 2.44 and 2.48 GHz, a peak at code 0 of 2.637 GHz and at code 15 of 2.669 GHz, a range of 10.03 and 9.55 dB at 2.40 and 2.48 GHz, a phase spread of 32 degrees over the codes, and a gain of 20.2 from the source to OUTP. The four crossings of the passives, supply and temperature against the devices meet every row on the extracted core (doc/crossings.rst). The margin work and its figures at every corner are in doc/margin.rst, the design failures in doc/failures.rst and the review table in doc/design_review.rst.
+
+## 3. Layout
+
+The core is drawn by `layout/vglna_core.py`, a klayout.db script that draws its own few primitives (a finger row with shared diffusion, a MIM with its via array, the res_high_po body, tap strips and a ring) and places and wires the core by hand. `make layout` writes `build/gds/vglna_core.gds` and the picture below, `doc/vglna_core.png`, which the same script generates. The core is 146 by 90 um (13,140 um2, within the 150 by 150 um budget). The cascode row holds M2's two fingers at its centre and the 30 steering fingers in a mirrored, interleaved order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 outward on each side), with a dummy at each end; M1's 40 fingers sit below it with X as a met2 sheet between the rows.
+
+![vglna_core layout, generated by layout/vglna_core.py](doc/vglna_core.png)
+
+`signoff run signoff/vglna_core.toml` holds the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 61 devices and 11 ports, 1,103 fF of extracted wiring, and the tone gain through the extracted core (22.58 dB worst, ff_hot). Its verdict is SIGNOFF PASS.
+
+## 4. Ports
 
 The ports of `vglna` are listed below. Code 0 is maximum gain.
 
@@ -63,12 +82,16 @@ The ports of `vglna` are listed below. Code 0 is maximum gain.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
-## 4. Use
+The drawn core `vglna_core` has the ports RFG, S, OUTP, OUTS, GM2, GB3 to GB0, IREF and VSS, each labelled on metal at its edge.
 
-`make` installs the Python packages and runs the rf and tran benches at typical, printing their tables. `make test` is the test command: it prints `signoff/pending`, runs the measurement code's tests (pytest) and then `signoff run signoff/vglna.toml`. `make steps` and `make pins` run the mismatch steps and the gain-pin cases, and `make corners` runs rf and tran at every corner.
+## 5. Use
 
-The benches are plain ngspice decks in `benches/`, and the Python package `measure` (numpy, scikit-rf) turns what they write into the figures. Python 3.11 with the packages of `requirements.txt`, ngspice 45 and the SKY130 kit under `$PDK_ROOT` are needed.
+`make` installs the Python packages and runs the rf and tran benches at typical, printing their tables. `make layout` draws the core. `make test` is the test command: it prints `signoff/pending`, runs the measurement code's tests (pytest), draws the core and then runs `signoff run` on `signoff/vglna_core.toml` and `signoff/vglna.toml`. `make steps` and `make pins` run the mismatch steps and the gain-pin cases at typical, and `make corners` runs rf and tran at every corner. Outside CI, `make crossings` runs rf and tran at the four crossings of `benches/crossings.toml`, and `make mismatch-ss` runs the mismatch steps at ss_hot.
 
-## 5. Sign-off
+The benches are plain ngspice decks in `benches/`, and the Python package `measure` (numpy, scikit-rf) turns what they write into the figures. Python 3.11 with the packages of `requirements.txt` (the klayout module among them), ngspice 45, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT` are needed.
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification's limits in `signoff/vglna.limits.toml` (a locked copy, as are the corners in `signoff/corners.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN, as it is now.
+## 6. Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification's limits in `signoff/vglna.limits.toml` and `signoff/vglna_core.limits.toml` (locked copies, as are the corners in `signoff/corners.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core's configuration gives SIGNOFF PASS. While rows stand in `signoff/pending` (the model, its comparison row and the datasheet), the verdict of `signoff/vglna.toml` is SIGNOFF OPEN, as it is now.
+
+The planted faults are patches under `tests/faults/`, each applied to a copy by the faults check: gain bits B0 and B1 swapped at their drivers (caught by the monotonic row), a dead LSB whose driver output never rises (caught by the smallest-step row), the transformer's secondary reversed (caught by the noise-figure rise), and in the layout one steering drain strapped to OUTP (caught by LVS).
