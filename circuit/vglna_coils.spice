@@ -28,8 +28,8 @@ LS   OUTS  NLS   {lsec}
 RLS  NLS   VDD   {twopi*f0*lsec/q}
 KPS  LP    LS    {kpri}
 * Lsec is set on the range and noise-figure rise at the worst corner (ss_hot),
-* read through the measured k_eff = ((1 + alpha) G15/G0 - 1)/alpha (0.26 at tt),
-* not on k sqrt(Lsec/Lpri)/(1 - w0^2 Lsec C_OUTS), which reads 0.20 here. A larger
-* Lsec trades range for a smaller rise.
+* read through the measured k_eff = ((1 + alpha) G15/G0 - 1)/alpha (0.28 at tt
+* on the extracted core), not on k sqrt(Lsec/Lpri)/(1 - w0^2 Lsec C_OUTS), which
+* reads near 0.18 here. A larger Lsec trades range for a smaller rise.
 
 .ends vglna_coils
