@@ -19,8 +19,13 @@ changed, through the same bench, and none of those copies is committed.
 =================
 
 The landed circuit had M2 of 3 fingers, C_P of 1.17 pF, Lpri 3.1 nH,
-Lsec 1.1 nH and cascode fingers of L = 0.15 um. Its figures are given in the
-table below (peak is the code-0 peak of S21).
+Lsec 1.1 nH and cascode fingers of L = 0.15 um. Before any change the gain-bit
+drivers were moved into their own block (``vglna_gates``) and the buffer's
+bias into the buffer, so that the core holds only NMOS, MIM and res_high_po.
+The rf bench at tt gave the same figures after the split to the last printed
+digit; the 10 fF wire estimates then added on the five driver outputs moved
+S21 by 0.008 dB. The figures of the landed circuit are given in the table
+below (peak is the code-0 peak of S21).
 
 .. list-table::
    :header-rows: 1
