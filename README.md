@@ -31,7 +31,7 @@ The core (`vglna_core`: input stage, steering cascodes, load and bias) holds onl
 
 ## 2. Results
 
-The table below gives the specification's rows at the five corners of the configuration (tt, ss_hot, ss_cold, ff_hot, ff_cold) and over 30 mismatch samples where a row asks for them. The extracted-core columns come from `signoff run signoff/vglna.toml`, in which the core is taken from its layout by Magic (capacitance only) and the coils, drivers and buffer from their netlists. The schematic column comes from the same command run on the schematic with estimated wire loads, before the core was drawn (Changes for margin, Section 4, at that state). The worst column names the corner where the worst value fell.
+The table below gives the specification's rows at the five corners of the configuration (tt, ss_hot, ss_cold, ff_hot, ff_cold) and over 30 mismatch samples where a row asks for them. The extracted-core columns come from `signoff run signoff/vglna.toml`, in which the core is taken from its layout by Magic (capacitance only) and the coils, drivers and buffer from their netlists. The schematic column comes from `signoff run signoff/vglna.toml --only spec` on the committed state just before the core was drawn, with every block from its schematic and the core's estimated wire loads (the values of Changes for margin, Section 4). The worst column names the corner where the worst value fell.
 
 | Row | Limit | Schematic, worst | Extracted core, typical | Extracted core, worst | Status |
 |---|---|---|---|---|---|
