@@ -5,11 +5,9 @@
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS  = ROOT / "build" / "gds" / "vglna_core.gds"
-PNG  = ROOT / "doc" / "vglna_core.png"
 
 # ------------------------------------------------------------------------------
 # Layers and rule values (um)
@@ -497,30 +495,9 @@ def build():
     return layout, core
 
 
-# ------------------------------------------------------------------------------
-# Picture
-# ------------------------------------------------------------------------------
-
-HIDDEN = {"nsdm", "psdm", "npc", "rpm", "lvtn", "licon", "mcon", "li", "via", "via2", "via3", "poly_res", "boundary"}
-
-
-def picture(path):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(str(GDS))
-    view.max_hier()
-    hidden = {LAYERS[name] for name in HIDDEN}
-    for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) not in hidden
-    view.zoom_box(db.DBox(-6, -4, WIDTH + 12, HEIGHT + 4))
-    view.save_image(str(path), 640, 400)
-
-
 if __name__ == "__main__":
     layout, core = build()
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
-    picture(PNG)
     box = core.dbbox()
-    print(f"vglna_core {box.width():.2f} x {box.height():.2f} um: {GDS.relative_to(ROOT)}, {PNG.relative_to(ROOT)}")
+    print(f"vglna_core {box.width():.2f} x {box.height():.2f} um: {GDS.relative_to(ROOT)}")

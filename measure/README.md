@@ -9,6 +9,17 @@ The ngspice benches write their vectors with `wrdata` (`wr_singlescale` and `wr_
 | `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 15 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `ac_outp_c00.dat`, `noise_contrib_cNN.dat` where present |
 | `python3 -m measure.steps RUNDIR` | steps | `ac_c00.dat` to `ac_c15.dat` |
 | `python3 -m measure.tran RUNDIR --vs-peak V --f0 HZ --periods N` | tran | `tran.dat` |
+| `python3 -m measure.twotone RUNDIR --powers=P1,P2,...` | twotone | `twotone_mNN.dat` per power, and writes `twotone.csv` |
+| `python3 -m measure.model` | model (a signoff command) | runs its own decks, see Section 5 |
+
+The commands below turn finished runs into the user files and the datasheet.
+
+| Command | Reads | Writes |
+| --- | --- | --- |
+| `python3 -m measure.sweep FOLDER --cards FILE` | `sweep_kK_gain.dat`, `sweep_kK_noise_cNN.dat` of `benches/model_sweep.sp` | `FOLDER/sweep.csv` (k, alpha, code, gain_db, nf_db at 2.44 GHz) |
+| `python3 -m measure.touchstone RUNDIR FOLDER` | an rf run folder | `vglna_cNN.s2p` from the wide sweep |
+| `python3 -m measure.plots --rf DIR --sweep CSV --gds GDS --out DIR` | rf corner folders, the sweep, the core's GDS | the datasheet's PNG files |
+| `python3 -m measure.tables SPEC DOCUMENT` | `values.csv` and the rf and model folders of a whole sign-off run | the tables between the markers of the document |
 
 ## 2. Files
 
@@ -71,6 +82,30 @@ The tran command takes `v(rfout)` over the last `--periods` whole periods of `--
 | `gain_db` | 20 log10(2 A_out / vs_peak), the power gain from the available power of the 50 ohm source into the 50 ohm load |
 | `thd_db` | power of harmonics 2 and 3 against the fundamental, floored at -300 dB |
 
-## 4. Tests
+## 4. Two-tone record
 
-`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and controlled sources, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s.
+The twotone command takes the last 200 ns of `v(xdut.outp)` for each power on a uniform 1 ps grid, which puts the tones (2.44 and 2.445 GHz) and the third-order products (2.435 and 2.45 GHz) on whole bins of the 5 MHz spacing. It prints `tone_mNN_v`, `im3_mNN_v` (mean of the two products), `im3_low_mNN_v`, `im3_high_mNN_v` and `floor_mNN_v`, the largest bin 10 to 20 spacings outside the pair. A product within 20 dB of that floor is an error.
+
+## 5. Model
+
+`measure.model` is the command of the model bench. It compiles `model/vglna.va` with OpenVAF, runs the block decks with the corner's header and netlist from signoff (`measure/spicerun.py`), fits one card per code (`measure/modelfit.py`), runs the model deck beside the amplifier deck and prints the figures below.
+
+| Figure | Definition |
+| --- | --- |
+| `s21_error_db` | greatest \|S21 model - S21 amplifier\| at code 0 over 2.40 to 2.48 GHz, in dB |
+| `s21_error_2p40_db`, `s21_error_2p48_db` | signed error at the band edges |
+| `amp_s21_db`, `model_s21_db` | S21 at code 0, 2.44 GHz |
+| `amp_range_db`, `model_range_db` | S21 at code 0 less S21 at code 15, 2.44 GHz |
+| `amp_nf_db`, `model_nf_db`, `amp_nf_rise_db`, `model_nf_rise_db` | NF at code 0 and its rise to code 15, 2.44 GHz |
+| `k_fit` | transformer coupling with its sign, fitted over all codes from the drains' impedance matrices |
+| `k_coil` | coupling of the coil block alone |
+| `alpha_c15`, `gamma1_c00`, `gammac_c15` | split at code 15, M1's noise factor at code 0, the cascodes' partition-noise factor at code 15 |
+| `tank_f_ghz`, `tank_q` | peak and Q of the testbench's impedance at OUTP, code 0 |
+| `tank_f_error_pct`, `tank_q_error_pct` | the model's peak and Q against them |
+| `iip3_dbm`, `iip3_points` | at tt only: IIP3 from `model/twotone_tt.csv` and the number of lowest powers fitted |
+
+The input loop is fitted to the input impedance and the summed drain current from 2.2 to 2.7 GHz. The drains' admittance is what the impedance matrix leaves once the coils are taken out, fitted from 2.2 to 3.0 GHz, to second order in frequency on V(OUTP). The cubic for IIP3 is fitted to the lowest powers whose tones rise 1 dB/dB (within 0.1) and whose products rise 3 dB/dB (within 0.5).
+
+## 6. Tests
+
+`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and controlled sources, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s. `tests/test_model.py` fits synthetic block responses with known parameters (k of both signs among them) and a known cubic, `tests/test_twotone.py` reads synthetic two-tone waveforms, and `tests/test_plots.py` reads the synthetic sweep `tests/cases/nf_gain_sweep.csv`.
