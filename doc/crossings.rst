@@ -174,3 +174,58 @@ At 1.8 V and 27 C the crossings took 9.36 to 9.72 mW. Every row was met. The
 closest figures are S11 in ff_rchigh (-9.0 dB against -8 dB) and the rise in
 ss_rclow and ff_lowv_hot (1.35 dB against 1.5 dB), where the tank sits
 highest above the band and the gain to OUTP is least (13.1 at ss_rclow).
+
+3. Block testbenches and the model
+==================================
+
+The model bench runs each block's testbench at the corner it is given (the
+coils, the input stage with its cascodes, the impedance at the drains of the
+extracted core with the buffer attached, and the buffer), fits the model and
+compares it with the amplifier at codes 0 and 15. It was run once at the four
+crossings with ``signoff sim benches/crossings.toml model --corner
+ss_rclow,ff_rchigh,ff_lowv_hot,ss_highv_cold`` on the extracted core. No block
+testbench failed, and the figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 error (dB)
+     - k_fit
+     - Tank peak error (%)
+     - Tank Q error (%)
+     - Range, amplifier / model (dB)
+     - Rise, amplifier / model (dB)
+   * - ss_rclow
+     - 0.098
+     - 0.316
+     - -0.03
+     - -0.24
+     - 9.61 / 9.63
+     - 1.36 / 1.48
+   * - ff_rchigh
+     - 0.067
+     - 0.317
+     - 0.00
+     - 1.85
+     - 9.26 / 9.28
+     - 0.72 / 0.76
+   * - ff_lowv_hot
+     - 0.072
+     - 0.319
+     - -0.05
+     - -0.12
+     - 9.30 / 9.30
+     - 1.35 / 1.46
+   * - ss_highv_cold
+     - 0.086
+     - 0.313
+     - -0.01
+     - 1.62
+     - 9.99 / 10.04
+     - 0.84 / 0.89
+
+The model's S21 stays within 0.1 dB of the amplifier's, and its tank within
+0.05 percent in frequency and 2 percent in Q, at every crossing. The model
+gives a noise-figure rise 0.04 to 0.13 dB above the transistors', most where
+the rise is largest.

@@ -91,7 +91,8 @@ The findings of round 1 and what covers them are listed in the table below.
      - minor
      - None in the circuit; the stretch row is to be printed as missed.
      - Recorded two-tone run of the extracted core and the model's iip3_dbm.
-       Not run: the model is not built yet.
+       Ran (make twotone, model bench at tt): -20.8 dBm from the four
+       lowest powers, -60 to -45 dBm; the stretch row is printed as missed.
    * - DR-8
      - A dead LSB gives a step of exactly 0 dB, which passes the monotonic
        row.
@@ -181,14 +182,22 @@ The findings of round 2 and what covers them are listed in the table below.
        the row.
      - serious
      - Code 0 gets its own tank fit, to 0.15 percent and 2 percent in Q.
-     - Waits for the model, which is not built yet (signoff/pending).
+       Every code's drain admittance is fitted from 2.2 to 3.0 GHz, so that
+       at ff the fit holds the tank's -3 dB points.
+     - model bench at every corner (release run): S21 error 0.057 to 0.091 dB
+       at code 0, tank peak within 0.09 percent and Q within 1.44 percent,
+       the errors at 2.40 and 2.48 GHz printed. A fit band ending at 2.7 GHz
+       had given a Q error of -4.4 percent at ff_hot.
    * - DR-17
      - The reversed secondary cannot move a code-0 figure of the model.
      - serious
      - The model fits k with its sign from the complex transimpedance.
      - faults: the reversed-secondary patch is caught by row nf_rise on the
-       transistors (4.7 to 6.4 dB at the five corners). The model's part
-       waits for the model (signoff/pending).
+       transistors (4.7 to 6.4 dB at the five corners), and again by
+       model_k_fit through the model (reversed_secondary_model): k_fit turns
+       to -0.31 and -0.32, and the model's own code-15 figures move with it
+       (range 16.9 and 17.0 dB, rise 5.2 and 6.5 dB, read in the fault's logs
+       at ss_cold and ff_hot).
    * - DR-18
      - A dead LSB and the monotonic row: the row passes or fails by residue.
      - minor
@@ -204,9 +213,9 @@ The findings of round 2 and what covers them are listed in the table below.
      - minor
      - rf prints the range at the band edges and the phase spread, and steps
        prints the step table, for the datasheet.
-     - Ran: range 8.51 to 10.17 dB over the band edges and corners, phase
-       spread 30.6 to 34.1 degrees. The datasheet is not written yet
-       (signoff/pending).
+     - Ran: range 8.51 to 10.20 dB over the band edges and corners, phase
+       spread 30.6 to 34.1 degrees. The datasheet, Section 5, gives the step
+       table, the range over the band and the phase spread per corner.
 
 3. Round 3
 ==========

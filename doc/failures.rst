@@ -177,3 +177,24 @@ more. Codes 6 to 15 were worst at 2.40 GHz with 9 to 13 dB to spare.
 Fix: the gate coil lowered from 11.6 to 11.15 nH, which centres the match
 between code 0 at 2.48 GHz and code 15 at 2.40 GHz. The crossing gave
 -9.0 dB, and the worst S11 of the five corners is -9.6 dB (ff_hot).
+
+10. Model S21 1.3 dB above the transistors at ff_hot
+=====================================================
+
+The first full run of the model bench at ff_hot gave an S21 error of 1.31 dB
+at code 0 (``signoff sim`` of the model bench). The same fitted parameters,
+evaluated in Python with the model's equations, agreed with the extracted
+amplifier within 0.03 dB, so the fit was sound and the Verilog-A was not.
+Two constructs compiled under OpenVAF without a message and gave wrong AC
+results in ngspice. The drains' admittance was contributed as a current on
+(OUTP, VDD), the branch that already carries the primary coil's voltage
+contribution. And the second-order terms were first written as nested
+``ddt()``, then as chains of derivative nodes, and the second chain's node
+read zero.
+
+Fix: the drains' admittance flows to VSS, which is the same AC ground, and
+only V(OUTP) carries second-order terms, through one 1 S node holding
+(jw/w0)^2 V(OUTP). First-order terms on V(OUTS) cost 0.006 dB of tank error at
+code 0 (ff_hot). The model then agreed within 0.09 dB at all four corners
+that were run (ss_hot 0.088 dB, ss_cold 0.077 dB, ff_hot 0.034 dB, ff_cold
+0.044 dB).

@@ -31,7 +31,7 @@ The core (`vglna_core`: input stage, steering cascodes, load and bias) holds onl
 
 ## 2. Results
 
-The table below gives the specification's rows at the five corners of the configuration (tt, ss_hot, ss_cold, ff_hot, ff_cold) and over 30 mismatch samples where a row asks for them. The extracted-core columns come from `signoff run signoff/vglna.toml`, in which the core is taken from its layout by Magic (capacitance only) and the coils, drivers and buffer from their netlists. The schematic column comes from `signoff run signoff/vglna.toml --only spec` on the committed state just before the core was drawn, with every block from its schematic and the core's estimated wire loads (the values of Changes for margin, Section 4). The worst column names the corner where the worst value fell.
+The table below gives the specification's rows at the five corners of the configuration (tt, ss_hot, ss_cold, ff_hot, ff_cold) and over 30 mismatch samples where a row asks for them. The extracted-core columns come from `signoff run signoff/vglna.toml --release` (2026-12-21), in which the core is taken from its layout by Magic (capacitance only) and the coils, drivers and buffer from their netlists. The schematic column comes from `signoff run signoff/vglna.toml --only spec` on the committed state just before the core was drawn, with every block from its schematic and the core's estimated wire loads (the values of Changes for margin, Section 4). The worst column names the corner where the worst value fell.
 
 | Row | Limit | Schematic, worst | Extracted core, typical | Extracted core, worst | Status |
 |---|---|---|---|---|---|
@@ -47,9 +47,9 @@ The table below gives the specification's rows at the five corners of the config
 | Supply power at code 0, 1.8 V, 27 C | at most 22 mW | 9.57 mW (ss) | 9.46 mW | 9.72 mW (ff) | met |
 | Tone gain from power-up, tt (function_tt) | at least 9 dB | 25.21 dB | 24.85 dB | | met |
 | Tone gain from power-up, all corners | at least 9 dB | 22.93 dB (ff_hot) | 24.85 dB | 22.58 dB (ff_hot) | met |
-| Model S21 against the transistors | at most 0.5 dB | | | | not run: no model yet |
+| Model S21 against the transistors, code 0, band | at most 0.5 dB | | 0.078 dB | 0.091 dB (ss_hot) | met |
 | Noise-figure rise at tt (stretch) | at most 1.0 dB | 1.05 dB | 1.09 dB | | missed |
-| IIP3 at code 0 (stretch) | at least -12 dBm | | | | not run: no model yet |
+| IIP3 at code 0, from the model's cubic (stretch) | at least -12 dBm | | -20.8 dBm | | missed |
 
 The configuration adds rows of its own, given in the table below (extracted core, same run).
 
@@ -58,20 +58,38 @@ The configuration adds rows of its own, given in the table below (extracted core
 | Smallest step, every corner | at least 0.03 dB | 0.086 dB (ss_cold) |
 | Smallest step under mismatch, 30 samples at each corner | at least 0.03 dB | 0.081 dB (ss_cold) |
 | Gain range under mismatch, 30 samples at each corner | at least 8 dB | 8.90 dB (ss_hot) |
+| Model's fitted transformer coupling k_fit, with its sign | 0.2 to 0.4 | 0.310 (ss_hot) to 0.325 (ff_cold) |
 
 signoff labels these rows "on the schematic" because the coils, drivers and buffer have no layout, and its note lists them; the core's figures come from its extraction. The rf bench prints more figures for reading from the same run. On the extracted core at tt they are k_eff 0.278 (((1 + alpha) G15/G0 - 1)/alpha with alpha = 15), S21 of 23.86, 24.79 and 25.73 dB at 2.40, 2.44 and 2.48 GHz, a peak at code 0 of 2.637 GHz and at code 15 of 2.669 GHz, a range of 10.03 and 9.55 dB at 2.40 and 2.48 GHz, a phase spread of 32 degrees over the codes, and a gain of 20.2 from the source to OUTP. The four crossings of the passives, supply and temperature against the devices meet every row on the extracted core (doc/crossings.rst). The margin work and its figures at every corner are in doc/margin.rst, the design failures in doc/failures.rst and the review table in doc/design_review.rst.
 
 ## 3. Layout
 
-The core is drawn by `layout/vglna_core.py`, a klayout.db script that draws its own few primitives (a finger row with shared diffusion, a MIM with its via array, the res_high_po body, tap strips and a ring) and places and wires the core by hand. `make layout` writes `build/gds/vglna_core.gds` and the picture below, `doc/vglna_core.png`, which the same script generates. The core is 146 by 90 um (13,140 um2, within the 150 by 150 um budget). The cascode row holds M2's two fingers at its centre and the 30 steering fingers in a mirrored, interleaved order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 outward on each side), with a dummy at each end; M1's 40 fingers sit below it with X as a met2 sheet between the rows.
+The core is drawn by `layout/vglna_core.py`, a klayout.db script that draws its own few primitives (a finger row with shared diffusion, a MIM with its via array, the res_high_po body, tap strips and a ring) and places and wires the core by hand. `make layout` writes `build/gds/vglna_core.gds`, and the picture below, `doc/vglna_core.png`, is drawn from it by `measure/plots.py` (`make plots`). The core is 146 by 90 um (13,140 um2, within the 150 by 150 um budget). The cascode row holds M2's two fingers at its centre and the 30 steering fingers in a mirrored, interleaved order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 outward on each side), with a dummy at each end; M1's 40 fingers sit below it with X as a met2 sheet between the rows.
 
 Each primitive was first drawn alone in a test cell beside a tap strip and taken through DRC in both decks and through `signoff extract`, from a scratch configuration that is not kept: the finger rows (M1, MB1 and a 33-finger cascode row), MIMs of 7 to 40 um and the resistor all came out clean and matched.
 
-![vglna_core layout, generated by layout/vglna_core.py](doc/vglna_core.png)
+![vglna_core layout, drawn from the GDS by measure/plots.py](doc/vglna_core.png)
 
 `signoff run signoff/vglna_core.toml` holds the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 61 devices and 11 ports, 1,103 fF of extracted wiring, and the tone gain through the extracted core (22.58 dB worst, ff_hot). Its verdict is SIGNOFF PASS.
 
-## 4. Ports
+## 4. Model and datasheet
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md): ports, operating conditions, the electrical characteristics at the five corners, the gain-step table, the range over the band and the phase spread, noise figure against gain with k = 0 beside k = 0.3, IIP3, the model's agreement and the layout. Its tables are generated from the release run by `make tables`, and its plots by `make plots`.
+
+`model/vglna.va` is the amplifier's small-signal model in Verilog-A (OpenVAF), fitted at every corner from the block testbenches by the model bench of `signoff/vglna.toml` and compared there with the whole amplifier on the extracted core. The figures below are from the release run.
+
+| Figure | tt | Worst of the five corners |
+|---|---|---|
+| Greatest S21 error at code 0, 2.40 to 2.48 GHz | 0.078 dB | 0.091 dB (ss_hot) |
+| Code-0 tank peak and Q against the testbench's | -0.04 % and +1.4 % | -0.09 % (ff_cold) and +1.44 % (ss_cold) |
+| Range, transistors and model | 9.81 and 9.84 dB | |
+| Noise-figure rise, transistors and model | 1.09 and 1.17 dB | |
+| k_fit | 0.314 | 0.310 to 0.325 |
+| IIP3 at code 0 from the recorded two-tone run | -20.8 dBm | (tt only) |
+
+The cards of the typical corner are committed as `model/vglna_tt.inc` (generated by `make model-cards`) for use in a user's own deck, as the datasheet, Section 8, shows. `make touchstone` writes one Touchstone file per gain code, `build/touchstone/vglna_cNN.s2p` (50 ohm, 0.1 to 10 GHz), from the rf bench of the extracted core at typical, with scikit-rf. These files are built, not committed.
+
+## 5. Ports
 
 The ports of `vglna` are listed below. Code 0 is maximum gain.
 
@@ -86,14 +104,14 @@ The ports of `vglna` are listed below. Code 0 is maximum gain.
 
 The drawn core `vglna_core` has the ports RFG, S, OUTP, OUTS, GM2, GB3 to GB0, IREF and VSS, each labelled on metal at its edge.
 
-## 5. Use
+## 6. Use
 
-`make` installs the Python packages and runs the rf and tran benches at typical, printing their tables. `make layout` draws the core. `make test` is the test command: it prints `signoff/pending`, runs the measurement code's tests (pytest), draws the core and then runs `signoff run` on `signoff/vglna_core.toml` and `signoff/vglna.toml`. `make steps` and `make pins` run the mismatch steps and the gain-pin cases at typical, and `make corners` runs rf and tran at every corner. Outside CI, `make crossings` runs rf and tran at the four crossings of `benches/crossings.toml`, and `make mismatch-ss` runs the mismatch steps at ss_hot.
+`make` installs the Python packages and runs the rf and tran benches at typical, printing their tables. `make layout` draws the core. `make test` is the test command: it prints `signoff/pending`, runs the measurement code's tests (pytest), draws the core and then runs `signoff run` on `signoff/vglna_core.toml` and `signoff/vglna.toml`. `make steps`, `make pins` and `make model` run the mismatch steps, the gain-pin cases and the model bench at typical, and `make corners` runs rf and tran at every corner. Outside CI, `make crossings` runs rf and tran at the four crossings of `benches/crossings.toml`, `make mismatch-ss` runs the mismatch steps at ss_hot, and `make twotone` records the two-tone run of the extracted core at typical into `model/twotone_tt.csv` (about 10 minutes). `make model-cards` writes `model/vglna_tt.inc`, `make sweep` runs the model with k from 0 to 0.5 into `build/model/sweep.csv`, `make plots` draws the datasheet's PNG files from a whole sign-off run and the sweep, `make tables` writes the datasheet's tables from that run, and `make touchstone` writes the Touchstone files.
 
-The benches are plain ngspice decks in `benches/`, and the Python package `measure` (numpy, scikit-rf) turns what they write into the figures. Python 3.11 with the packages of `requirements.txt` (the klayout module among them), ngspice 45, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT` are needed.
+The benches are plain ngspice decks in `benches/`, and the Python package `measure` (numpy, scipy, scikit-rf, matplotlib) turns what they write into the figures. Python 3.11 with the packages of `requirements.txt` (the klayout module among them), ngspice 45, OpenVAF, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT` are needed.
 
-## 6. Sign-off
+## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification's limits in `signoff/vglna.limits.toml` and `signoff/vglna_core.limits.toml` (locked copies, as are the corners in `signoff/corners.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core's configuration gives SIGNOFF PASS. While rows stand in `signoff/pending` (the model, its comparison row and the datasheet), the verdict of `signoff/vglna.toml` is SIGNOFF OPEN, as it is now.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification's limits in `signoff/vglna.limits.toml` and `signoff/vglna_core.limits.toml` (locked copies, as are the corners in `signoff/corners.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core's configuration gives SIGNOFF PASS. `signoff run signoff/vglna.toml --release` gave SIGNOFF PASS on 2026-12-21, with no item open. The two stretch rows are printed as missed and gate nothing (the noise-figure rise at tt, 1.09 dB against 1.0 dB, and IIP3, -20.8 dBm against -12 dBm), and `signoff/pending` keeps their status under keys of the project's own, with one finding on the tool notes.
 
-The planted faults are patches under `tests/faults/`, each applied to a copy by the faults check: gain bits B0 and B1 swapped at their drivers (caught by the monotonic row), a dead LSB whose driver output never rises (caught by the smallest-step row), the transformer's secondary reversed (caught by the noise-figure rise), and in the layout one steering drain strapped to OUTP (caught by LVS).
+The planted faults are patches under `tests/faults/`, each applied to a copy by the faults check: gain bits B0 and B1 swapped at their drivers (caught by the monotonic row), a dead LSB whose driver output never rises (caught by the smallest-step row), the transformer's secondary reversed (caught by the noise-figure rise, and a second time through the model, whose fitted k turns negative and fails model_k_fit), and in the layout one steering drain strapped to OUTP (caught by LVS).
