@@ -36,6 +36,8 @@ crossings:
 	cat build/signoff/crossings.sim.rf/spec/table.md; \
 	signoff sim benches/crossings.toml tran --corner $(CROSSINGS) || status=1; \
 	cat build/signoff/crossings.sim.tran/spec/table.md; \
+	signoff sim benches/crossings.toml model --corner $(CROSSINGS) || status=1; \
+	cat build/signoff/crossings.sim.model/spec/table.md; \
 	exit $$status
 
 # ---- mismatch steps at the slow hot corner, outside CI ----

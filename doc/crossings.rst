@@ -183,8 +183,10 @@ coils, the input stage with its cascodes, the impedance at the drains of the
 extracted core with the buffer attached, and the buffer), fits the model and
 compares it with the amplifier at codes 0 and 15. It was run once at the four
 crossings with ``signoff sim benches/crossings.toml model --corner
-ss_rclow,ff_rchigh,ff_lowv_hot,ss_highv_cold`` on the extracted core. No block
-testbench failed, and the figures are given in the table below.
+ss_rclow,ff_rchigh,ff_lowv_hot,ss_highv_cold`` on the extracted core, which
+``make crossings`` now runs after rf and tran. No block testbench failed, and
+the figures are given in the table below. The iip3 row is read at tt only, so
+signoff lists it as not measured in these runs.
 
 .. list-table::
    :header-rows: 1

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
 from measure import twotone
+from test_measure import assert_failed_cleanly
 
 POWERS = (-45.0, -40.0)
 TONE_V = {-45.0: 0.07, -40.0: 0.12}
@@ -108,16 +109,6 @@ def test_power_tags():
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
-
-def assert_failed_cleanly(result, *words):
-    assert result.returncode != 0
-    assert "=" not in result.stdout
-    message = result.stderr.strip()
-    assert len(message.splitlines()) == 1, message
-    assert "error" in message
-    for word in words:
-        assert word in message, message
-
 
 def test_missing_file(tmp_path):
     write_power(tmp_path, POWERS[0])
