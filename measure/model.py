@@ -2,7 +2,6 @@
 # measure/model.py : fits the Verilog-A model and compares it
 # =============================================================================
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +16,7 @@ from .noise import noise_figure_at, read_code_noise, read_noise
 from .rf import gain_db_at
 from .spicerun import ROOT, prepare_deck, run_ngspice, signoff_environment
 from .twoport import read_two_port
+from .twotone import read_table_file
 from .wrdata import read_table
 
 CODES = range(16)
@@ -151,23 +151,6 @@ def tank_check(frequency, z_matrix, coils, k, admittance):
 # IIP3 from the recorded two-tone run
 # -----------------------------------------------------------------------------
 
-def read_two_tone(path):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split(",")
-        if fields[0].strip() == "pin_dbm":
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line!r}") from None
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: fewer than three input powers")
-    return np.array(rows)
-
-
 def small_signal_points(power, tone, third, tolerance=0.5):
     """How many of the lowest powers keep slopes of 1 and 3 dB/dB."""
     count = 1
@@ -256,7 +239,7 @@ def model_figures(rundir, header, netlist, corner, temperature):
     if corner == "tt":
         if not TWO_TONE.is_file():
             raise MeasureError(f"missing {TWO_TONE}, the recorded two-tone run (make twotone)")
-        figures["iip3_dbm"], figures["iip3_points"] = iip3_dbm(read_two_tone(TWO_TONE))
+        figures["iip3_dbm"], figures["iip3_points"] = iip3_dbm(read_table_file(TWO_TONE))
     return figures
 
 
@@ -266,7 +249,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         environment = signoff_environment()
-        temperature = float(os.environ.get("SIGNOFF_TEMP", "")) + 273.15
+        temperature = float(environment["SIGNOFF_TEMP"]) + 273.15
         figures = model_figures(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"],
                                 environment["SIGNOFF_NETLIST"], environment["SIGNOFF_CORNER"],
                                 temperature)

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from .common import MeasureError
 
@@ -297,16 +297,10 @@ def fit_k(frequency, z_by_code, coils):
     grid = np.linspace(-0.9, 0.9, 37)
     errors = [tank_error(frequency, z_by_code, coils, k, inside) for k in grid]
     best = int(np.argmin(errors))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    for _ in range(40):
-        third = (high - low) / 3
-        a, b = low + third, high - third
-        if tank_error(frequency, z_by_code, coils, a, inside) < \
-           tank_error(frequency, z_by_code, coils, b, inside):
-            high = b
-        else:
-            low = a
-    return float((low + high) / 2)
+    bounds = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
+    fit = minimize_scalar(lambda k: tank_error(frequency, z_by_code, coils, k, inside),
+                          bounds=bounds, method="bounded", options={"xatol": 1e-6})
+    return float(fit.x)
 
 
 def fit_tank(frequency, z_matrix, coils, k):

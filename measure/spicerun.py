@@ -24,7 +24,7 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
 def signoff_environment():
     """Header, netlist and run folder that signoff hands to a command."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
@@ -42,7 +42,7 @@ def netlist_cells(netlist):
     return names
 
 
-def prepare_deck(deck, rundir, header, netlist, includes=()):
+def prepare_deck(deck, rundir, header, netlist):
     """Write deck into rundir with the corner header and the signed-off cells.
 
     The deck's own includes of those cells are dropped, as signoff drops them,
@@ -67,7 +67,6 @@ def prepare_deck(deck, rundir, header, netlist, includes=()):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(SPICEINIT)
     text = [lines[0], f".include {header}", f".include {netlist}"]
-    text += [f".include {Path(path).resolve()}" for path in includes]
     text += body
     run_deck = rundir / deck.name
     run_deck.write_text("\n".join(text) + "\n")

@@ -119,6 +119,26 @@ def write_table(path, rows):
                 f"{amplitudes[name]:.6e}" for name in ("tone", "im3_low", "im3_high")])
 
 
+def read_table_file(path):
+    """Rows of a written table (power, tone, lower and upper product), after # lines."""
+    lines = [line for line in Path(path).read_text(encoding="ascii").splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != TABLE_COLUMNS:
+        raise MeasureError(f"{path}: no column line {','.join(TABLE_COLUMNS)}")
+    rows = []
+    for line in lines[1:]:
+        try:
+            row = [float(field) for field in line.split(",")]
+        except ValueError:
+            raise MeasureError(f"{path}: not a row of numbers: {line!r}") from None
+        if len(row) != len(TABLE_COLUMNS):
+            raise MeasureError(f"{path}: {len(row)} fields in {line!r}")
+        rows.append(row)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three input powers")
+    return np.array(rows)
+
+
 def twotone_figures(rundir, powers):
     rows = twotone_rows(rundir, powers)
     write_table(Path(rundir) / TABLE_NAME, rows)

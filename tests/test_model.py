@@ -5,10 +5,11 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.model import iip3_dbm, read_two_tone
+from measure.model import iip3_dbm
 from measure.modelfit import (Buffer, Coils, DrainAdmittance, Drive, fit_buffer, fit_coils,
                               fit_drive, fit_k, fit_tank, resonance, tank_z)
 from measure.sweep import card_alphas
+from measure.twotone import read_table_file
 
 FREQUENCY = np.linspace(2.0e9, 3.0e9, 201)
 TANK_FREQUENCY = np.linspace(1.6e9, 3.6e9, 401)
@@ -134,7 +135,7 @@ def test_iip3_of_a_known_cubic(tmp_path):
     path = two_tone_table(tmp_path, a1, a3, [-60, -55, -50, -45])
     intercept = np.sqrt(4 / 3 * a1 / a3)
     expected = 10 * np.log10((intercept / 2) ** 2 / 100 / 1e-3)
-    iip3, used = iip3_dbm(read_two_tone(path))
+    iip3, used = iip3_dbm(read_table_file(path))
     assert iip3 == pytest.approx(expected, abs=0.01)
     assert used == 4
 
@@ -144,7 +145,7 @@ def test_iip3_leaves_out_powers_past_the_cubic(tmp_path):
     path = two_tone_table(tmp_path, a1, a3, [-60, -55, -50, -45])
     with open(path, "a") as handle:
         handle.write("-40,1.3e-1,1.0e-3,1.0e-3\n-35,2.3e-1,1.4e-3,1.5e-3\n")
-    iip3, used = iip3_dbm(read_two_tone(path))
+    iip3, used = iip3_dbm(read_table_file(path))
     intercept = np.sqrt(4 / 3 * a1 / a3)
     assert iip3 == pytest.approx(10 * np.log10((intercept / 2) ** 2 / 100 / 1e-3), abs=0.01)
     assert used == 4
@@ -154,7 +155,14 @@ def test_two_tone_table_with_a_word_is_refused(tmp_path):
     path = tmp_path / "twotone.csv"
     path.write_text("pin_dbm,tone_v,im3_low_v,im3_high_v\n-45,0.1,1e-6,1e-6\n-42,x,1e-6,1e-6\n")
     with pytest.raises(MeasureError, match="not a row of numbers"):
-        read_two_tone(path)
+        read_table_file(path)
+
+
+def test_two_tone_table_without_its_column_line_is_refused(tmp_path):
+    path = tmp_path / "twotone.csv"
+    path.write_text("-50,0.04,5e-5,5e-5\n-45,0.07,3e-4,3e-4\n-40,0.13,1e-3,1e-3\n")
+    with pytest.raises(MeasureError, match="no column line"):
+        read_table_file(path)
 
 
 def test_card_alphas_reads_every_code(tmp_path):
