@@ -12,9 +12,9 @@ vglna block_input: input stage with its coils, cascodes into AC ground, per code
 VDD    vdd  0  {vdd}
 IREF   vdd  iref  100u
 
-XCORE  rfg  s  outp  outs  gm2  gb3  gb2  gb1  gb0  iref  0  vglna_core
+XCORE  rfg  s  outp  outs  gm2  gb4  gb3  gb2  gb1  gb0  iref  0  vglna_core
 XCOILS rfin  rfg  s  vdd  vdd  vdd  0  vglna_coils
-XGATES b3  b2  b1  b0  gm2  gb3  gb2  gb1  gb0  vdd  0  vglna_gates
+XGATES b4  b3  b2  b1  b0  gm2  gb4  gb3  gb2  gb1  gb0  vdd  0  vglna_gates
 
 * ---- drains at the supply, currents read as 1 ohm transresistances ----
 VDRP   vdd  outp  0
@@ -36,15 +36,17 @@ set wr_vecnames
 op
 set vhigh = "$&v(vdd)"
 
-foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bit0 = $vhigh * ($code - 2*floor($code/2))
   let bit1 = $vhigh * (floor($code/2) - 2*floor($code/4))
   let bit2 = $vhigh * (floor($code/4) - 2*floor($code/8))
-  let bit3 = $vhigh * floor($code/8)
+  let bit3 = $vhigh * (floor($code/8) - 2*floor($code/16))
+  let bit4 = $vhigh * floor($code/16)
   alter VB0 dc = $&bit0
   alter VB1 dc = $&bit1
   alter VB2 dc = $&bit2
   alter VB3 dc = $&bit3
+  alter VB4 dc = $&bit4
 
   ac lin 201 2.0e9 3.0e9
   wrdata input_c{$code}.dat v(rfin) v(ip) v(is) v(xcore.x)

@@ -9,3 +9,5 @@ VB2  d2  0  0
 RB2  d2  b2  1k
 VB3  d3  0  0
 RB3  d3  b3  1k
+VB4  d4  0  0
+RB4  d4  b4  1k

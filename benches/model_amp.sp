@@ -1,6 +1,6 @@
-vglna model_amp: S-parameters and noise of the amplifier at codes 0 and 15
+vglna model_amp: S-parameters and noise of the amplifier at codes 0 and 31
 * ------------------------------------------------------------------------------
-* model_amp.sp    Transistor reference for the model, codes 0 and 15
+* model_amp.sp    Transistor reference for the model, codes 0 and 31
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna.spice
@@ -8,7 +8,7 @@ vglna model_amp: S-parameters and noise of the amplifier at codes 0 and 15
 VDD   vdd  0  {vdd}
 IREF  vdd  iref  100u
 
-XDUT  rfin  rfout  b3  b2  b1  b0  iref  vdd  0  vglna
+XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
 
 VPORT1  s1  0  dc 0  ac 1
 RPORT1  s1  rfin   50  noisy=0
@@ -24,15 +24,17 @@ set wr_vecnames
 op
 set vhigh = "$&v(vdd)"
 
-foreach code 00 15
+foreach code 00 31
   let bit0 = $vhigh * ($code - 2*floor($code/2))
   let bit1 = $vhigh * (floor($code/2) - 2*floor($code/4))
   let bit2 = $vhigh * (floor($code/4) - 2*floor($code/8))
-  let bit3 = $vhigh * floor($code/8)
+  let bit3 = $vhigh * (floor($code/8) - 2*floor($code/16))
+  let bit4 = $vhigh * floor($code/16)
   alter VB0 dc = $&bit0
   alter VB1 dc = $&bit1
   alter VB2 dc = $&bit2
   alter VB3 dc = $&bit3
+  alter VB4 dc = $&bit4
 
   alter VPORT1 ac = 1
   alter VPORT2 ac = 0

@@ -73,6 +73,70 @@ N15   rfin15  rfout15  vdd  0  vglna_c15
 VP15  s15  0  dc 0  ac 1
 RS15  s15  rfin15   50  noisy=0
 RL15  rfout15  0  50  noisy=0
+N16   rfin16  rfout16  vdd  0  vglna_c16
+VP16  s16  0  dc 0  ac 1
+RS16  s16  rfin16   50  noisy=0
+RL16  rfout16  0  50  noisy=0
+N17   rfin17  rfout17  vdd  0  vglna_c17
+VP17  s17  0  dc 0  ac 1
+RS17  s17  rfin17   50  noisy=0
+RL17  rfout17  0  50  noisy=0
+N18   rfin18  rfout18  vdd  0  vglna_c18
+VP18  s18  0  dc 0  ac 1
+RS18  s18  rfin18   50  noisy=0
+RL18  rfout18  0  50  noisy=0
+N19   rfin19  rfout19  vdd  0  vglna_c19
+VP19  s19  0  dc 0  ac 1
+RS19  s19  rfin19   50  noisy=0
+RL19  rfout19  0  50  noisy=0
+N20   rfin20  rfout20  vdd  0  vglna_c20
+VP20  s20  0  dc 0  ac 1
+RS20  s20  rfin20   50  noisy=0
+RL20  rfout20  0  50  noisy=0
+N21   rfin21  rfout21  vdd  0  vglna_c21
+VP21  s21  0  dc 0  ac 1
+RS21  s21  rfin21   50  noisy=0
+RL21  rfout21  0  50  noisy=0
+N22   rfin22  rfout22  vdd  0  vglna_c22
+VP22  s22  0  dc 0  ac 1
+RS22  s22  rfin22   50  noisy=0
+RL22  rfout22  0  50  noisy=0
+N23   rfin23  rfout23  vdd  0  vglna_c23
+VP23  s23  0  dc 0  ac 1
+RS23  s23  rfin23   50  noisy=0
+RL23  rfout23  0  50  noisy=0
+N24   rfin24  rfout24  vdd  0  vglna_c24
+VP24  s24  0  dc 0  ac 1
+RS24  s24  rfin24   50  noisy=0
+RL24  rfout24  0  50  noisy=0
+N25   rfin25  rfout25  vdd  0  vglna_c25
+VP25  s25  0  dc 0  ac 1
+RS25  s25  rfin25   50  noisy=0
+RL25  rfout25  0  50  noisy=0
+N26   rfin26  rfout26  vdd  0  vglna_c26
+VP26  s26  0  dc 0  ac 1
+RS26  s26  rfin26   50  noisy=0
+RL26  rfout26  0  50  noisy=0
+N27   rfin27  rfout27  vdd  0  vglna_c27
+VP27  s27  0  dc 0  ac 1
+RS27  s27  rfin27   50  noisy=0
+RL27  rfout27  0  50  noisy=0
+N28   rfin28  rfout28  vdd  0  vglna_c28
+VP28  s28  0  dc 0  ac 1
+RS28  s28  rfin28   50  noisy=0
+RL28  rfout28  0  50  noisy=0
+N29   rfin29  rfout29  vdd  0  vglna_c29
+VP29  s29  0  dc 0  ac 1
+RS29  s29  rfin29   50  noisy=0
+RL29  rfout29  0  50  noisy=0
+N30   rfin30  rfout30  vdd  0  vglna_c30
+VP30  s30  0  dc 0  ac 1
+RS30  s30  rfin30   50  noisy=0
+RL30  rfout30  0  50  noisy=0
+N31   rfin31  rfout31  vdd  0  vglna_c31
+VP31  s31  0  dc 0  ac 1
+RS31  s31  rfin31   50  noisy=0
+RL31  rfout31  0  50  noisy=0
 
 .control
 set num_threads=1
@@ -82,15 +146,15 @@ pre_osdi build/model/vglna.osdi
 op
 
 foreach kval 0 0.1 0.2 0.3 0.4 0.5
-  foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     altermod vglna_c{$code} k = $kval
   end
 
   ac lin 3 2.40e9 2.48e9 1
-  wrdata build/model/sweep_k{$kval}_gain.dat v(rfout00) v(rfout01) v(rfout02) v(rfout03) v(rfout04) v(rfout05) v(rfout06) v(rfout07) v(rfout08) v(rfout09) v(rfout10) v(rfout11) v(rfout12) v(rfout13) v(rfout14) v(rfout15)
+  wrdata build/model/sweep_k{$kval}_gain.dat v(rfout00) v(rfout01) v(rfout02) v(rfout03) v(rfout04) v(rfout05) v(rfout06) v(rfout07) v(rfout08) v(rfout09) v(rfout10) v(rfout11) v(rfout12) v(rfout13) v(rfout14) v(rfout15) v(rfout16) v(rfout17) v(rfout18) v(rfout19) v(rfout20) v(rfout21) v(rfout22) v(rfout23) v(rfout24) v(rfout25) v(rfout26) v(rfout27) v(rfout28) v(rfout29) v(rfout30) v(rfout31)
   destroy all
 
-  foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     noise v(rfout{$code}) VP{$code} lin 3 2.40e9 2.48e9 1
     setplot previous
     wrdata build/model/sweep_k{$kval}_noise_c{$code}.dat onoise_spectrum

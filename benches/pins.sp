@@ -10,7 +10,7 @@ VDD   vdd  0  dc {vdd}  pwl(0 0 20n {vdd})
 IREF  vdd  iref  100u
 
 * ---- device under test ----
-XDUT  rfin  rfout  b3  b2  b1  b0  iref  vdd  0  vglna
+XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
 
 * ---- ports ----
 VPORT1  s1  0  dc 0  ac 1

@@ -1,4 +1,4 @@
-vglna rf: S-parameters, noise and stability over the 16 gain codes
+vglna rf: S-parameters, noise and stability over the 32 gain codes
 * ------------------------------------------------------------------------------
 * rf.sp    S-parameters and noise of vglna, all codes
 * ------------------------------------------------------------------------------
@@ -10,7 +10,7 @@ VDD   vdd  0  {vdd}
 IREF  vdd  iref  100u
 
 * ---- device under test ----
-XDUT  rfin  rfout  b3  b2  b1  b0  iref  vdd  0  vglna
+XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
 
 * ---- ports ----
 * noiseless port resistors: the noise figure is taken against 4kT0Rs
@@ -29,17 +29,19 @@ set wr_vecnames
 op
 set vhigh = "$&v(vdd)"
 
-foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
 
   * ---- gain code ----
   let bit0 = $vhigh * ($code - 2*floor($code/2))
   let bit1 = $vhigh * (floor($code/2) - 2*floor($code/4))
   let bit2 = $vhigh * (floor($code/4) - 2*floor($code/8))
-  let bit3 = $vhigh * floor($code/8)
+  let bit3 = $vhigh * (floor($code/8) - 2*floor($code/16))
+  let bit4 = $vhigh * floor($code/16)
   alter VB0 dc = $&bit0
   alter VB1 dc = $&bit1
   alter VB2 dc = $&bit2
   alter VB3 dc = $&bit3
+  alter VB4 dc = $&bit4
 
   * ---- port 1 driven ----
   alter VPORT1 ac = 1
@@ -54,7 +56,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   noise v(rfout) VPORT1 lin 3 2.40e9 2.48e9 1
   setplot previous
   wrdata noise_c{$code}.dat onoise_spectrum
-  if $code = 0 or $code = 15
+  if $code = 0 or $code = 31
     wrdata noise_contrib_c{$code}.dat all
   end
   destroy all

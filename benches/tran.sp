@@ -13,7 +13,7 @@ VDD   vdd  0  pwl(0 0 20n {vdd})
 IREF  vdd  iref  100u
 
 * ---- device under test ----
-XDUT  rfin  rfout  b3  b2  b1  b0  iref  vdd  0  vglna
+XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
 
 * ---- ports ----
 * 2 mV peak open circuit into 50 ohm is -50 dBm available

@@ -14,7 +14,7 @@ VDD   vdd  0  {vdd}
 IREF  vdd  iref  100u
 
 * ---- device under test ----
-XDUT  rfin  rfout  b3  b2  b1  b0  iref  vdd  0  vglna
+XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
 
 * ---- ports ----
 * two tones in series behind one 50 ohm; each EMF is set per power below

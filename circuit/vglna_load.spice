@@ -17,4 +17,8 @@ XCSN  NSN   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * OUTS by about 120 fF; without this the input showed negative resistance there
 * at codes 6 to 12. At 2.44 GHz it is 1 kohm against the 20 ohm of Lsec.
 
+* ---- estimated wire loads ----
+* from the first core's extraction, until the core is drawn again
+CWNSN  NSN  VSS  11f
+
 .ends vglna_load

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
-* vglna_steer.spice    Main cascode, steering array and gate decoupling
+* vglna_steer.spice    Main cascode, steering units and gate decoupling
 * ------------------------------------------------------------------------------
-* Every finger of M2 and of the steering cells is the same 24 um low-threshold
+* Every finger of M2 and of the steering units is the same 24 um low-threshold
 * device, so the split of the current at X follows the finger count. L = 0.2 um
 * doubles the fingers' gm ro against 0.15 um: at code 0 the tank shows through
 * M2 at X as Z_L/(gm2 ro2), and M1's Cgd turns that swing into an inductive
@@ -10,71 +10,104 @@
 * follows its source is the same everywhere and cancels in alpha.
 * as = ad = 0.145 W and ps = pd = W + 0.29 a finger, from shared 0.29 um strips.
 
-.subckt vglna_steer X OUTP OUTS GM2 GB3 GB2 GB1 GB0 VSS
+.subckt vglna_steer X OUTP OUTS GM2 GB4 GB3 GB2 GB1 GB0 VSS
 
 * ---- main cascode ----
 XM2  OUTP  GM2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 2 fingers: alpha = 15 at code 15, so M2 carries 0.25 mA there and its noise,
-* the largest part of F - 1 at code 15, falls; 24 um fingers keep X low-impedance
-* enough at code 0 that M1's Cgd feedback stays small, and the low threshold
-* keeps X clear of M1's saturation at ss_cold
+* 2 fingers: alpha = code/2, 15.5 at code 31, so M2 carries 0.24 mA there and
+* its noise, the largest part of F - 1 at the last code, falls; 24 um fingers
+* keep X low-impedance enough at code 0 that M1's Cgd feedback stays small,
+* and the low threshold keeps X clear of M1's saturation at ss_cold
 
-* ---- steering cells ----
-* bit k has 2^k cells of 2 fingers, each cell its own instance
-XC0_0  OUTS  GB0  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC1_0  OUTS  GB1  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC1_1  OUTS  GB1  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC2_0  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC2_1  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC2_2  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC2_3  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_0  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_1  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_2  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_3  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_4  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_5  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_6  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC3_7  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* ---- steering units ----
+* bit k has 2^k units of one finger, each unit its own instance
+XU0_00  OUTS  GB0  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU1_00  OUTS  GB1  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU1_01  OUTS  GB1  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU2_00  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU2_01  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU2_02  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU2_03  OUTS  GB2  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_00  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_01  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_02  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_03  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_04  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_05  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_06  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU3_07  OUTS  GB3  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_00  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_01  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_02  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_03  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_04  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_05  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_06  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_07  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_08  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_09  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_10  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_11  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_12  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_13  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_14  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
+XU4_15  OUTS  GB4  X  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.29 ps=24.29
 
 * ---- dummies ----
-* one at each end of the row, off, sharing the end drain strip (OUTS)
+* one at each end of the row, off; 33 fingers leave OUTS at one end and X at
+* the other, and each dummy owns its outer strip
 XDUM0  OUTS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=6.36 pd=24.29 ps=24.53
-XDUM1  OUTS  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=6.36 pd=24.29 ps=24.53
+XDUM1  X     VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=1 ad=3.48 as=6.36 pd=24.29 ps=24.53
 
 * ---- gate decoupling ----
 * 0.30 pF a finger: over ten times a finger's Cgs (about 25 fF); M2 has two
 XDM2_0  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XDM2_1  GM2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD0_0_0  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD0_0_1  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD1_0_0  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD1_0_1  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD1_1_0  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD1_1_1  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_0_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_0_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_1_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_1_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_2_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_2_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_3_0  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD2_3_1  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_0_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_0_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_1_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_1_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_2_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_2_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_3_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_3_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_4_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_4_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_5_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_5_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_6_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_6_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_7_0  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XD3_7_1  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU0_00  GB0  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU1_00  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU1_01  GB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU2_00  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU2_01  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU2_02  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU2_03  GB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_00  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_01  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_02  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_03  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_04  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_05  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_06  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU3_07  GB3  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_00  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_01  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_02  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_03  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_04  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_05  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_06  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_07  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_08  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_09  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_10  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_11  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_12  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_13  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_14  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XDU4_15  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ---- estimated wire loads ----
+* from the first core's extraction, until this row is drawn: the X and OUTS
+* strips face each other along every finger, and each gate line carries about
+* 15 fF a finger of wire and MIM fringe
+CWXS    X     OUTS  125f
+CWXP    X     OUTP  10f
+CWOUTP  OUTP  VSS   30f
+CWOUTS  OUTS  VSS   12f
+CWGM2   GM2   VSS   30f
+CWGB0   GB0   VSS   15f
+CWGB1   GB1   VSS   30f
+CWGB2   GB2   VSS   60f
+CWGB3   GB3   VSS   120f
+CWGB4   GB4   VSS   240f
 
 .ends vglna_steer

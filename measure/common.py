@@ -12,6 +12,10 @@ BAND_LOW = 2.40e9
 BAND_CENTRE = 2.44e9
 BAND_HIGH = 2.48e9
 
+# Five gain bits; code 0 is maximum gain and the last code minimum gain.
+CODES = range(32)
+LAST_CODE = CODES[-1]
+
 
 class MeasureError(ValueError):
     """A bench output that cannot give the figures asked of it."""

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import (BAND_CENTRE, BAND_HIGH, BAND_LOW, MeasureError, band_indices, db20,
-                     format_figures, index_at)
+from .common import (BAND_CENTRE, BAND_HIGH, BAND_LOW, CODES, LAST_CODE, MeasureError,
+                     band_indices, db20, format_figures, index_at)
 from .modelfit import (Coils, fit_buffer, fit_coils, fit_drive, fit_drive_noise, fit_k,
                        fit_tank, resonance, tank_z)
 from .noise import noise_figure_at, read_code_noise, read_noise
@@ -19,7 +19,7 @@ from .twoport import read_two_port
 from .twotone import read_table_file
 from .wrdata import read_table
 
-CODES = range(16)
+ENDS = (0, LAST_CODE)
 VERILOG_A = ROOT / "model" / "vglna.va"
 TWO_TONE = ROOT / "model" / "twotone_tt.csv"
 
@@ -118,8 +118,8 @@ def write_cards(path, corner, cards):
 
 def compare(amp_folder, model_folder):
     figures = {}
-    amp = {code: read_two_port(amp_folder, "band", code) for code in (0, 15)}
-    model = {code: read_two_port(model_folder, "band", code) for code in (0, 15)}
+    amp = {code: read_two_port(amp_folder, "band", code) for code in ENDS}
+    model = {code: read_two_port(model_folder, "band", code) for code in ENDS}
     band = band_indices(amp[0].frequency, what="model_amp band sweep")
     error = db20(model[0].s21) - db20(amp[0].s21)
     figures["s21_error_db"] = float(np.max(np.abs(error[band])))
@@ -127,9 +127,9 @@ def compare(amp_folder, model_folder):
     figures["s21_error_2p48_db"] = float(error[index_at(amp[0].frequency, BAND_HIGH)])
 
     for name, two_ports, folder in (("amp", amp, amp_folder), ("model", model, model_folder)):
-        gains = [gain_db_at(two_ports[code], BAND_CENTRE) for code in (0, 15)]
+        gains = [gain_db_at(two_ports[code], BAND_CENTRE) for code in ENDS]
         noise = [noise_figure_at(read_code_noise(folder, code), two_ports[code].port1,
-                                 BAND_CENTRE) for code in (0, 15)]
+                                 BAND_CENTRE) for code in ENDS]
         figures[f"{name}_s21_db"] = gains[0]
         figures[f"{name}_range_db"] = gains[0] - gains[1]
         figures[f"{name}_nf_db"] = noise[0]
@@ -194,7 +194,7 @@ BLOCKS = {
     "block_buffer": ["buffer_gain.dat", "buffer_zout.dat", "buffer_noise.dat"],
     "block_input": [f"noise_t_c{code:02d}.dat" for code in CODES],
     "block_tank": [f"tank_s_c{code:02d}.dat" for code in CODES],
-    "model_amp": ["ac_band_p2_c15.dat"],
+    "model_amp": [f"ac_band_p2_c{LAST_CODE:02d}.dat"],
 }
 
 
@@ -227,14 +227,14 @@ def model_figures(rundir, header, netlist, corner, temperature):
     write_cards(model_folder / "vglna_params.inc", corner, cards)
     write_cards(rundir / "vglna_params.inc", corner, cards)
     run_ngspice(prepare_deck("benches/model_va.sp", model_folder, header, netlist),
-                ["ac_band_p2_c15.dat"], osdi=osdi)
+                [f"ac_band_p2_c{LAST_CODE:02d}.dat"], osdi=osdi)
 
     figures = compare(rundir / "model_amp", model_folder)
     figures["k_fit"] = k
     figures["k_coil"] = coils.k
-    figures["alpha_c15"] = drives[15].alpha
+    figures["alpha_last"] = drives[LAST_CODE].alpha
     figures["gamma1_c00"] = drives[0].gamma1
-    figures["gammac_c15"] = drives[15].gammac
+    figures["gammac_last"] = drives[LAST_CODE].gammac
     figures.update(tank_check(frequency, z_by_code[0], coils, k, admittances[0]))
     if corner == "tt":
         if not TWO_TONE.is_file():

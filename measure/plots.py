@@ -21,8 +21,8 @@ from matplotlib.patches import Patch, PathPatch
 from matplotlib.path import Path as DrawPath
 from matplotlib.ticker import FuncFormatter
 
-from .common import BAND_CENTRE, BAND_HIGH, BAND_LOW, MeasureError, db20
-from .rf import CODES, measure_code
+from .common import BAND_CENTRE, BAND_HIGH, BAND_LOW, CODES, LAST_CODE, MeasureError, db20
+from .rf import measure_code
 
 PROGRAM = "measure.plots"
 
@@ -57,7 +57,7 @@ STYLE = {
 BAND_SHADE     = "#e4e4e4"
 CORNER_COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
                   "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
-CODE_COLOURS   = {0: "tab:blue", 15: "tab:red"}
+CODE_COLOURS   = {0: "tab:blue", LAST_CODE: "tab:red"}
 MARKERS        = "osv^D<>ph"
 
 # -----------------------------------------------------------------------------
@@ -239,7 +239,7 @@ def read_sweep(path):
             values.append(value)
         k, code = values[0], values[2]
         if code != int(code) or not CODES.start <= code < CODES.stop:
-            raise MeasureError(f"{path}: line {line_number} code {code:g} is not 0 to 15")
+            raise MeasureError(f"{path}: line {line_number} code {code:g} is not 0 to {LAST_CODE}")
         key = (round(k / VALUE_TOLERANCE), int(code))
         if key in seen:
             raise MeasureError(f"{path}: line {line_number} repeats k = {k:g}, code {int(code)}")
@@ -409,7 +409,7 @@ def draw_nf_codes(nf_by_corner, folder):
         axes.plot(codes, nf_db, color=colour, marker=MARKERS[number % len(MARKERS)],
                   markersize=4, label=corner)
     axes.set_xlim(codes[0] - 0.5, codes[-1] + 0.5)
-    axes.set_xticks(codes)
+    axes.set_xticks(codes[::4])
     axes.set_xlabel("Gain code")
     axes.set_ylabel("Noise figure (dB)")
     title = f"Noise figure at {BAND_CENTRE / 1e9:.2f} GHz against gain code"
@@ -424,7 +424,7 @@ def draw_nf_codes(nf_by_corner, folder):
 def draw_s11_k(curves, folder):
     figure, (match, stability) = new_figure(columns=2)
     shade_band(match)
-    for code in (0, 15):
+    for code in (0, LAST_CODE):
         match.plot(curves.band_ghz, curves.s11_db[code], color=CODE_COLOURS[code],
                    label=f"code {code}")
         stability.plot(curves.wide_ghz, curves.rollett_k[code], color=CODE_COLOURS[code],
@@ -440,7 +440,7 @@ def draw_s11_k(curves, folder):
     stability.set_xlabel("Frequency (GHz)")
     stability.set_ylabel("Rollett K")
     stability.legend(loc="upper right")
-    figure.suptitle(f"Input match and stability, codes 0 and 15, {curves.corner}", fontsize=10)
+    figure.suptitle(f"Input match and stability, codes 0 and {LAST_CODE}, {curves.corner}", fontsize=10)
     return save(figure, folder, "s11_k")
 
 
@@ -461,7 +461,7 @@ def draw_nf_gain(curves, folder):
                       label=f"k = {k:g}", zorder=3)
     axes.set_xlabel("|S21| (dB)")
     axes.set_ylabel("Noise figure (dB)")
-    axes.set_title(f"Model noise figure against gain at {BAND_CENTRE / 1e9:.2f} GHz, codes 0 to 15")
+    axes.set_title(f"Model noise figure against gain at {BAND_CENTRE / 1e9:.2f} GHz, codes 0 to {LAST_CODE}")
     axes.legend(loc="best", ncol=2 if len(curves) > 6 else 1)
     return save(figure, folder, "nf_gain")
 

@@ -1,19 +1,18 @@
 # =============================================================================
-# measure/rf.py : figures of the rf bench, codes 00 to 15
+# measure/rf.py : figures of the rf bench, codes 00 to 31
 # =============================================================================
 import argparse
 import sys
 from pathlib import Path
 
-from .common import (BAND_CENTRE, BAND_HIGH, BAND_LOW, MeasureError, band_indices, code_name,
-                     db20, format_figures, index_at, run_cli)
+from .common import (BAND_CENTRE, BAND_HIGH, BAND_LOW, CODES, LAST_CODE, MeasureError,
+                     band_indices, code_name, db20, format_figures, index_at, run_cli)
 from .noise import (contribution_table, contributions_at, noise_gain, noise_figure_at,
                     read_code_noise, read_contributions)
 from .twoport import (greatest_s11_db, least_rollett_k, least_s21_db, least_step_db,
                       peak_frequency, phase_spread_deg, read_two_port)
 from .wrdata import read_table
 
-CODES = range(16)
 OUTP_VECTOR = "v(xdut.outp)"
 
 
@@ -37,11 +36,11 @@ def band_s21(two_port):
     return two_port.s21[band_indices(two_port.frequency, what=two_port.network.name)]
 
 
-def effective_k(gain_low, gain_high, m2_fingers):
-    """k_eff from the linear |S21| at code 0 and code 15, alpha = 30 / M2 fingers."""
+def effective_k(gain_low, gain_high, m2_fingers, code=LAST_CODE):
+    """k_eff from the linear |S21| at code 0 and a code of one-finger units, alpha = code / M2 fingers."""
     if m2_fingers <= 0:
         raise MeasureError(f"--m2-fingers must be positive, not {m2_fingers}")
-    alpha = 30.0 / m2_fingers
+    alpha = code / m2_fingers
     return ((1.0 + alpha) * gain_high / gain_low - 1.0) / alpha
 
 
@@ -100,7 +99,7 @@ def contribution_report(rundir, code, measured):
 # All codes
 # -----------------------------------------------------------------------------
 
-def rf_figures(rundir, m2_fingers=3, warnings=None):
+def rf_figures(rundir, m2_fingers=2, warnings=None):
     """Figures of a whole rf run, and the contribution tables to write beside it."""
     rundir = Path(rundir)
     if not rundir.is_dir():
@@ -112,29 +111,39 @@ def rf_figures(rundir, m2_fingers=3, warnings=None):
     centre_gains = [gain_db_at(band, BAND_CENTRE) for band in bands]
     nf_first, nf_last = measured[0]["nf_db"], measured[-1]["nf_db"]
 
+    spreads = {name: phase_spread_deg([s21_at(band, frequency) for band in bands])
+               for name, frequency in (("2p40", BAND_LOW), ("2p44", BAND_CENTRE),
+                                       ("2p48", BAND_HIGH))}
+    before_last = LAST_CODE - 1
+
     figures = {
-        "s21_db":           least_s21_db(band_s21(first)),
-        "range_db":         centre_gains[0] - centre_gains[-1],
-        "step_db":          least_step_db(centre_gains),
-        "nf_db":            nf_first,
-        "nf_rise_db":       nf_last - nf_first,
-        "s11_db":           greatest_s11_db([band_s11(band) for band in bands]),
-        "rollett_k":        least_rollett_k(bands + [entry["wide"] for entry in measured]),
-        "k_eff":            effective_k(10 ** (centre_gains[0] / 20),
-                                        10 ** (centre_gains[-1] / 20), m2_fingers),
-        "s21_2p40_db":      gain_db_at(first, BAND_LOW),
-        "s21_2p44_db":      centre_gains[0],
-        "s21_2p48_db":      gain_db_at(first, BAND_HIGH),
-        "f_peak_ghz":       peak_ghz(first, 0, warnings),
-        "nf_c15_db":        nf_last,
-        "s21_c15_db":       centre_gains[-1],
-        "s11_c0_db":        s11_db_at(first, BAND_CENTRE),
-        "step_7_8_db":      centre_gains[7] - centre_gains[8],
-        "f_peak_c15_ghz":   peak_ghz(last, 15, warnings),
-        "range_2p40_db":    gain_db_at(first, BAND_LOW) - gain_db_at(last, BAND_LOW),
-        "range_2p48_db":    gain_db_at(first, BAND_HIGH) - gain_db_at(last, BAND_HIGH),
-        "phase_spread_deg": phase_spread_deg([s21_at(band, BAND_CENTRE) for band in bands]),
-        "av_outp":          outp_gain(rundir),
+        "s21_db":             least_s21_db(band_s21(first)),
+        "range_db":           centre_gains[0] - centre_gains[-1],
+        "step_db":            least_step_db(centre_gains),
+        "nf_db":              nf_first,
+        "nf_rise_db":         nf_last - nf_first,
+        "s11_db":             greatest_s11_db([band_s11(band) for band in bands]),
+        "rollett_k":          least_rollett_k(bands + [entry["wide"] for entry in measured]),
+        "k_eff":              effective_k(10 ** (centre_gains[0] / 20),
+                                          10 ** (centre_gains[-1] / 20), m2_fingers),
+        "s21_2p40_db":        gain_db_at(first, BAND_LOW),
+        "s21_2p44_db":        centre_gains[0],
+        "s21_2p48_db":        gain_db_at(first, BAND_HIGH),
+        "f_peak_ghz":         peak_ghz(first, 0, warnings),
+        "nf_last_db":         nf_last,
+        "s21_last_db":        centre_gains[-1],
+        "range_c30_db":       centre_gains[0] - centre_gains[before_last],
+        "nf_rise_c30_db":     measured[before_last]["nf_db"] - nf_first,
+        "s11_c0_db":          s11_db_at(first, BAND_CENTRE),
+        "step_7_8_db":        centre_gains[7] - centre_gains[8],
+        "step_15_16_db":      centre_gains[15] - centre_gains[16],
+        "f_peak_last_ghz":    peak_ghz(last, LAST_CODE, warnings),
+        "range_2p40_db":      gain_db_at(first, BAND_LOW) - gain_db_at(last, BAND_LOW),
+        "range_2p48_db":      gain_db_at(first, BAND_HIGH) - gain_db_at(last, BAND_HIGH),
+        "phase_spread_deg":   spreads["2p44"],
+        "phase_spread_2p40_deg": spreads["2p40"],
+        "phase_spread_2p48_deg": spreads["2p48"],
+        "av_outp":            outp_gain(rundir),
     }
 
     tables = {}
@@ -148,8 +157,8 @@ def rf_figures(rundir, m2_fingers=3, warnings=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.rf", description="Figures of the rf bench.")
     parser.add_argument("rundir", type=Path)
-    parser.add_argument("--m2-fingers", type=int, default=3,
-                        help="fingers of the main cascode M2, for k_eff (default 3)")
+    parser.add_argument("--m2-fingers", type=int, default=2,
+                        help="fingers of the main cascode M2, for k_eff (default 2)")
     arguments = parser.parse_args(argv)
 
     def body():

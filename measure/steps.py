@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import BAND_CENTRE, MeasureError, code_name, db20, index_at, run_cli
+from .common import BAND_CENTRE, CODES, MeasureError, code_name, db20, index_at, run_cli
 from .twoport import least_step_db, read_port_drive
-
-CODES = range(16)
 
 
 def code_gain_db(path, frequency=BAND_CENTRE):
@@ -23,7 +21,7 @@ def code_gain_db(path, frequency=BAND_CENTRE):
 def step_figures(gains_db):
     gains_db = np.asarray(gains_db, dtype=float)
     if gains_db.size != len(CODES):
-        raise MeasureError(f"{gains_db.size} codes given, 16 needed")
+        raise MeasureError(f"{gains_db.size} codes given, {len(CODES)} needed")
     smallest = least_step_db(gains_db)
     figures = {
         "range_db":         float(gains_db[0] - gains_db[-1]),

@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import BAND_CENTRE, MeasureError, db20, index_at
+from .common import BAND_CENTRE, CODES, MeasureError, db20, index_at
 from .noise import noise_factor, read_noise
 from .wrdata import read_table
 
 K_VALUES = ("0", "0.1", "0.2", "0.3", "0.4", "0.5")
-CODES = range(16)
 ALPHA = re.compile(r"\balpha=([-+0-9.eE]+)")
 CARD = re.compile(r"^\.model\s+vglna_c(\d\d)\s", re.IGNORECASE)
 

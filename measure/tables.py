@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .common import BAND_CENTRE, MeasureError
+from .common import BAND_CENTRE, CODES, LAST_CODE, MeasureError
 from .rf import gain_db_at
 from .twoport import read_two_port
 
@@ -19,9 +19,9 @@ FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)$")
 # Rows of the electrical characteristics: (row, label)
 CHARACTERISTICS = (
     ("s21", "S21 at maximum gain, least over 2.40 to 2.48 GHz"),
-    ("gain_range", "Gain range, code 0 to code 15, 2.44 GHz"),
+    ("gain_range", "Gain range, code 0 to the minimum-gain code, 2.44 GHz"),
     ("nf", "Noise figure at maximum gain, 2.44 GHz"),
-    ("nf_rise", "Noise-figure rise, code 0 to code 15, 2.44 GHz"),
+    ("nf_rise", "Noise-figure rise, code 0 to the minimum-gain code, 2.44 GHz"),
     ("s11", "S11, greatest over 2.40 to 2.48 GHz and all codes"),
     ("stability", "Rollett K, least over 0.1 to 10 GHz and all codes"),
     ("smallest_step", "Smallest gain step, 2.44 GHz"),
@@ -116,10 +116,10 @@ def characteristics(values, limits):
 
 def step_table(rf_folders):
     gains = {corner: [gain_db_at(read_two_port(folder, "band", code), BAND_CENTRE)
-                      for code in range(16)] for corner, folder in rf_folders.items()}
+                      for code in CODES] for corner, folder in rf_folders.items()}
     rows = []
-    for code in range(16):
-        step = "" if code == 15 else f"{gains['tt'][code] - gains['tt'][code + 1]:.3f}"
+    for code in CODES:
+        step = "" if code == LAST_CODE else f"{gains['tt'][code] - gains['tt'][code + 1]:.3f}"
         rows.append([f"{code:2d}"] + [f"{gains[corner][code]:.2f}" for corner in CORNERS]
                     + [step])
     return grid(["Code"] + [f"S21 {corner} (dB)" for corner in CORNERS]
@@ -132,9 +132,9 @@ def band_table(rf_figures):
         f = rf_figures[corner]
         rows.append([corner, f"{f['range_2p40_db']:.2f}", f"{f['range_db']:.2f}",
                      f"{f['range_2p48_db']:.2f}", f"{f['phase_spread_deg']:.1f}",
-                     f"{f['f_peak_ghz']:.3f}", f"{f['f_peak_c15_ghz']:.3f}"])
+                     f"{f['f_peak_ghz']:.3f}", f"{f['f_peak_last_ghz']:.3f}"])
     return grid(["Corner", "Range 2.40 GHz (dB)", "Range 2.44 GHz (dB)", "Range 2.48 GHz (dB)",
-                 "S21 phase spread (deg)", "Peak code 0 (GHz)", "Peak code 15 (GHz)"], rows)
+                 "S21 phase spread (deg)", "Peak code 0 (GHz)", f"Peak code {LAST_CODE} (GHz)"], rows)
 
 
 def model_table(model_figures):

@@ -5,10 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from .common import MeasureError, code_name
+from .common import CODES, MeasureError, code_name
 from .twoport import read_two_port
-
-CODES = range(16)
 
 
 def write_touchstone(rundir, folder, sweep="wide"):

@@ -95,25 +95,27 @@ def assert_failed_cleanly(result, *words):
 
 
 # -----------------------------------------------------------------------------
-# Synthetic 16-code rf run
+# Synthetic 32-code rf run
 # -----------------------------------------------------------------------------
 
-CENTRE_GAIN_DB = 15.0 - np.cumsum(np.r_[0.0, [0.6] * 3, 0.25, [0.6] * 3, 0.45, [0.6] * 7])
+CENTRE_GAIN_DB = 15.0 - np.cumsum(np.r_[0.0, [0.4] * 3, 0.25, [0.4] * 3, 0.45, [0.4] * 7, 0.35,
+                                        [0.4] * 15])
+LAST = 31
 PEAK_HZ = 2.452e9
-PEAK_C15_HZ = 2.431e9
+PEAK_LAST_HZ = 2.431e9
 CURVATURE_DB = 400.0 / 1e18
-NF_DB = {0: 2.5, 15: 3.4}
+NF_DB = {0: 2.5, 30: 3.35, LAST: 3.4}
 WORST_S11_CODE = 9
 LEAST_K_CODE = 12
 S12 = 0.02
 AV_OUTP = 3.2
 
 # Phase at 2.44 GHz straddles 180 degrees, with the extremes inside the code range
-PHASE_DEG = 170.0 + 25.0 * np.sin(np.pi * np.arange(16) / 15)
+PHASE_DEG = 170.0 + 25.0 * np.sin(np.pi * np.arange(LAST + 1) / LAST)
 
 
 def band_gain_db(code, frequency):
-    peak = PEAK_C15_HZ if code == 15 else PEAK_HZ
+    peak = PEAK_LAST_HZ if code == LAST else PEAK_HZ
     return CENTRE_GAIN_DB[code] - CURVATURE_DB * ((frequency - peak) ** 2
                                                   - (2.44e9 - peak) ** 2)
 
@@ -144,7 +146,7 @@ def write_outp(folder, frequency, name="v(xdut.outp)"):
 
 
 def write_rf_run(folder):
-    for code in range(16):
+    for code in range(LAST + 1):
         band, wide = synthetic_s(code, BAND), synthetic_s(code, WIDE)
         write_two_port(folder, "band", code, BAND, band)
         write_two_port(folder, "wide", code, WIDE, wide)
@@ -329,37 +331,43 @@ def test_rf_cli(rf_copy):
     figures = figures_of(result.stdout)
 
     gain = CENTRE_GAIN_DB
-    g0, g15 = 10 ** (gain[0] / 20), 10 ** (gain[15] / 20)
+    g0, g31 = 10 ** (gain[0] / 20), 10 ** (gain[LAST] / 20)
 
     # The least K lies in the wide sweep alone
     all_k = {(code, sweep.size): rollett_closed_form(synthetic_s(code, sweep)).min()
-             for code in range(16) for sweep in (BAND, WIDE)}
+             for code in range(LAST + 1) for sweep in (BAND, WIDE)}
     least_k = min(all_k.values())
     assert least_k == all_k[(LEAST_K_CODE, WIDE.size)]
-    assert least_k < min(all_k[(code, BAND.size)] for code in range(16))
+    assert least_k < min(all_k[(code, BAND.size)] for code in range(LAST + 1))
 
+    spread = PHASE_DEG.max() - PHASE_DEG.min()
     expected = {
-        "s21_db":           band_gain_db(0, 2.40e9),
-        "range_db":         gain[0] - gain[15],
-        "step_db":          0.25,
-        "nf_db":            2.5,
-        "nf_rise_db":       0.9,
-        "s11_db":           -14.0 + 20.0 * 0.04,
-        "rollett_k":        least_k,
-        "k_eff":            (11 * g15 / g0 - 1) / 10,
-        "s21_2p40_db":      band_gain_db(0, 2.40e9),
-        "s21_2p44_db":      gain[0],
-        "s21_2p48_db":      band_gain_db(0, 2.48e9),
-        "f_peak_ghz":       PEAK_HZ / 1e9,
-        "nf_c15_db":        3.4,
-        "s21_c15_db":       gain[15],
-        "s11_c0_db":        -16.0,
-        "step_7_8_db":      gain[7] - gain[8],
-        "f_peak_c15_ghz":   PEAK_C15_HZ / 1e9,
-        "range_2p40_db":    band_gain_db(0, 2.40e9) - band_gain_db(15, 2.40e9),
-        "range_2p48_db":    band_gain_db(0, 2.48e9) - band_gain_db(15, 2.48e9),
-        "phase_spread_deg": PHASE_DEG.max() - PHASE_DEG.min(),
-        "av_outp":          AV_OUTP,
+        "s21_db":             band_gain_db(0, 2.40e9),
+        "range_db":           gain[0] - gain[LAST],
+        "step_db":            0.25,
+        "nf_db":              2.5,
+        "nf_rise_db":         0.9,
+        "s11_db":             -14.0 + 20.0 * 0.04,
+        "rollett_k":          least_k,
+        "k_eff":              (16.5 * g31 / g0 - 1) / 15.5,
+        "s21_2p40_db":        band_gain_db(0, 2.40e9),
+        "s21_2p44_db":        gain[0],
+        "s21_2p48_db":        band_gain_db(0, 2.48e9),
+        "f_peak_ghz":         PEAK_HZ / 1e9,
+        "nf_last_db":         3.4,
+        "s21_last_db":        gain[LAST],
+        "range_c30_db":       gain[0] - gain[30],
+        "nf_rise_c30_db":     0.85,
+        "s11_c0_db":          -16.0,
+        "step_7_8_db":        gain[7] - gain[8],
+        "step_15_16_db":      0.35,
+        "f_peak_last_ghz":    PEAK_LAST_HZ / 1e9,
+        "range_2p40_db":      band_gain_db(0, 2.40e9) - band_gain_db(LAST, 2.40e9),
+        "range_2p48_db":      band_gain_db(0, 2.48e9) - band_gain_db(LAST, 2.48e9),
+        "phase_spread_deg":   spread,
+        "phase_spread_2p40_deg": spread * 2.40 / 2.44,
+        "phase_spread_2p48_deg": spread * 2.48 / 2.44,
+        "av_outp":            AV_OUTP,
     }
     assert list(figures) == list(expected)
     for name, value in expected.items():
@@ -370,7 +378,8 @@ def test_rf_cli(rf_copy):
         "m.xm1.msky130_fd_pr__nfet_01v8", "r.xrb.r0", "total"]
     assert float(table[3].split()[2]) == pytest.approx(75.0, abs=0.01)
     assert float(table[-1].split()[3]) == pytest.approx(10 ** 0.25 - 1, rel=1e-4)
-    assert (rf_copy / "noise_contrib_c15.txt").exists()
+    assert (rf_copy / "noise_contrib_c31.txt").exists()
+    assert (rf_copy / "noise_contrib_c30.txt").exists()
     assert not (rf_copy / "noise_contrib_c07.txt").exists()
 
 
@@ -384,8 +393,9 @@ def test_rf_cli_peak_at_sweep_end(rf_copy):
     figures = figures_of(result.stdout)
     assert figures["f_peak_ghz"] == pytest.approx(2.90)
 
-    g0, g15 = 10 ** (CENTRE_GAIN_DB[0] / 20), 10 ** (CENTRE_GAIN_DB[15] / 20)
-    assert figures["k_eff"] == pytest.approx((6 * g15 / g0 - 1) / 5, rel=1e-4)
+    g0, g31 = 10 ** (CENTRE_GAIN_DB[0] / 20), 10 ** (CENTRE_GAIN_DB[LAST] / 20)
+    alpha = LAST / 6
+    assert figures["k_eff"] == pytest.approx(((1 + alpha) * g31 / g0 - 1) / alpha, rel=1e-4)
 
 
 def test_contribution_columns(rf_run):
@@ -416,8 +426,10 @@ def put_value(path, token):
 GARBLINGS = {
     "missing file": (lambda run: (run / "ac_wide_p2_c07.dat").unlink(),
                      "ac_wide_p2_c07.dat"),
-    "missing code": (lambda run: [path.unlink() for path in run.glob("*_c15.dat")],
-                     "c15"),
+    "missing code": (lambda run: [path.unlink() for path in run.glob("*_c31.dat")],
+                     "c31"),
+    "missing middle code": (lambda run: [path.unlink() for path in run.glob("*_c16.dat")],
+                            "c16"),
     "short row": (lambda run: drop_value(run / "ac_band_p1_c03.dat"), "columns"),
     "text value": (lambda run: put_value(run / "ac_band_p2_c04.dat", "1.0e-01x"),
                    "not a number"),
@@ -470,35 +482,48 @@ def write_steps_run(folder, falls):
 
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_steps_cli(tmp_path, worst_first):
-    falls = np.full(15, 0.6)
-    falls[4], falls[11] = (-0.1, -0.05) if worst_first else (-0.05, -0.1)
-    falls[7] = 0.45
+    falls = np.full(LAST, 0.3)
+    falls[4], falls[27] = (-0.1, -0.05) if worst_first else (-0.05, -0.1)
+    falls[7], falls[15] = 0.45, 0.35
     gains = write_steps_run(tmp_path, falls)
 
     result = run_module("measure.steps", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    gain_names = [f"gain_c{code:02d}_db" for code in range(16)]
-    step_names = [f"step_{code:02d}_{code + 1:02d}_db" for code in range(15)]
+    gain_names = [f"gain_c{code:02d}_db" for code in range(LAST + 1)]
+    step_names = [f"step_{code:02d}_{code + 1:02d}_db" for code in range(LAST)]
     assert list(figures) == (["range_db", "step_db", "step_7_8_db", "smallest_step_db"]
                              + gain_names + step_names)
-    assert figures["range_db"] == pytest.approx(gains[0] - gains[15], abs=1e-5)
+    assert figures["range_db"] == pytest.approx(gains[0] - gains[LAST], abs=1e-5)
     assert figures["step_db"] == pytest.approx(-0.1, abs=1e-5)
     assert figures["smallest_step_db"] == figures["step_db"]
     assert figures["step_7_8_db"] == pytest.approx(0.45, abs=1e-5)
+    assert figures["step_15_16_db"] == pytest.approx(0.35, abs=1e-5)
     assert [figures[name] for name in gain_names] == pytest.approx(gains, abs=1e-5)
     assert [figures[name] for name in step_names] == pytest.approx(falls, abs=1e-5)
 
 
 def test_steps_cli_missing_code(tmp_path):
-    write_steps_run(tmp_path, np.full(15, 0.6))
-    (tmp_path / "ac_c12.dat").unlink()
-    assert_failed_cleanly(run_module("measure.steps", tmp_path), "ac_c12.dat")
+    write_steps_run(tmp_path, np.full(LAST, 0.3))
+    (tmp_path / "ac_c23.dat").unlink()
+    assert_failed_cleanly(run_module("measure.steps", tmp_path), "ac_c23.dat")
 
 
-def test_steps_figures_need_sixteen_codes():
+def test_steps_cli_garbled_code(tmp_path):
+    write_steps_run(tmp_path, np.full(LAST, 0.3))
+    path = tmp_path / "ac_c31.dat"
+    lines = path.read_text().splitlines()
+    values = lines[1].split()
+    values[-1] = "0.5x"
+    lines[1] = " ".join(values)
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed_cleanly(run_module("measure.steps", tmp_path), "not a number")
+
+
+@pytest.mark.parametrize("count", [16, 31, 33])
+def test_steps_figures_need_every_code(count):
     with pytest.raises(MeasureError):
-        steps.step_figures(np.arange(15.0))
+        steps.step_figures(np.arange(float(count)))
 
 
 # -----------------------------------------------------------------------------

@@ -167,11 +167,11 @@ def test_two_tone_table_without_its_column_line_is_refused(tmp_path):
 
 def test_card_alphas_reads_every_code(tmp_path):
     lines = []
-    for code in range(16):
-        lines += [f".model vglna_c{code:02d} vglna_model", f"+ gx=0.02 alpha={code * 1.0:g}"]
+    for code in range(32):
+        lines += [f".model vglna_c{code:02d} vglna_model", f"+ gx=0.02 alpha={code * 0.5:g}"]
     path = tmp_path / "cards.inc"
     path.write_text("\n".join(lines) + "\n")
-    assert card_alphas(path)[15] == 15.0
+    assert card_alphas(path)[31] == 15.5
     path.write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(MeasureError, match="no alpha"):
         card_alphas(path)

@@ -67,7 +67,7 @@ def test_sweep_curve_falls_less_with_coupling():
     ("k,alpha,code,gain_db,nf_db\n0,15,0,24.8\n", "4 fields"),
     ("k,alpha,code,gain_db,nf_db\n0,15,0,x,2.2\n", "gain_db is not a number"),
     ("k,alpha,code,gain_db,nf_db\n0,15,0,nan,2.2\n", "gain_db is nan"),
-    ("k,alpha,code,gain_db,nf_db\n0,15,16,24.8,2.2\n", "code 16"),
+    ("k,alpha,code,gain_db,nf_db\n0,15,32,24.8,2.2\n", "code 32"),
     ("k,alpha,code,gain_db,nf_db\n0,15,1.5,24.8,2.2\n", "code 1.5"),
     ("k,alpha,code,gain_db,nf_db\n0,15,0,24.8,2.2\n0,15,0,24.7,2.3\n", "repeats"),
     ("k,alpha,code,gain_db,nf_db\n0,15,0,24.8,2.2\n# late\n", "comment after"),

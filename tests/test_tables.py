@@ -77,14 +77,15 @@ def test_splice_replaces_between_markers_and_refuses_a_missing_pair(tmp_path):
 
 def test_touchstone_round_trip(tmp_path):
     frequency = np.logspace(8, 10, 11)
-    for code in range(16):
+    for code in range(32):
         s = np.zeros((frequency.size, 2, 2), dtype=complex)
         s[:, 0, 0], s[:, 1, 1] = 0.2 - 0.1j, 0.1
-        s[:, 1, 0], s[:, 0, 1] = 10.0 - code * 0.5, 0.01j
+        s[:, 1, 0], s[:, 0, 1] = 10.0 - code * 0.25, 0.01j
         write_two_port(tmp_path, "wide", code, frequency, s)
     written = write_touchstone(tmp_path, tmp_path / "s2p")
-    network = skrf.Network(str(written[15]))
-    assert network.s[3, 1, 0] == pytest.approx(2.5, rel=1e-6)
+    assert len(written) == 32
+    network = skrf.Network(str(written[31]))
+    assert network.s[3, 1, 0] == pytest.approx(2.25, rel=1e-6)
     assert network.s[3, 0, 1] == pytest.approx(0.01j, rel=1e-6)
 
 
@@ -99,19 +100,19 @@ def test_touchstone_missing_code_fails(tmp_path):
 
 def test_sweep_rows_give_gain_and_noise_figure(tmp_path):
     frequency = np.array([2.40e9, 2.44e9, 2.48e9])
-    alphas = {code: float(code) for code in range(16)}
+    alphas = {code: float(code) for code in range(32)}
     for k in ("0", "0.1", "0.2", "0.3", "0.4", "0.5"):
         gains = [(f"v(rfout{code:02d})", np.full(3, 5.0 / (1 + code), dtype=complex))
-                 for code in range(16)]
+                 for code in range(32)]
         write_wrdata(tmp_path / f"sweep_k{k}_gain.dat", "frequency", frequency, gains)
-        for code in range(16):
+        for code in range(32):
             # output noise equal to the source's own gives F = 2
             density = np.sqrt(4 * 1.380649e-23 * 290 * 50) * 5.0 / (1 + code)
             write_wrdata(tmp_path / f"sweep_k{k}_noise_c{code:02d}.dat", "frequency",
                          frequency, [("onoise_spectrum", np.full(3, density))])
     rows = sweep_rows(tmp_path, alphas)
-    assert len(rows) == 96
-    k, alpha, code, gain_db, nf_db = rows[17]
+    assert len(rows) == 192
+    k, alpha, code, gain_db, nf_db = rows[33]
     assert (k, alpha, code) == (0.1, 1.0, 1)
     assert gain_db == pytest.approx(20 * np.log10(5.0))
     assert nf_db == pytest.approx(10 * np.log10(2.0), abs=1e-6)
