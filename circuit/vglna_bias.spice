@@ -5,9 +5,9 @@
 .subckt vglna_bias IREF G VSS
 
 * input device reference
-XMB1  IREF  IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.29 ps=4.29
-* one finger of M1's 4 um: 1:40, 100 uA sets 4 mA
+XMB1  IREF  IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1
++ ad=0.435 as=0.435 pd=3.29 ps=3.29
+* one finger of M1's, 3 um at 0.25 um: 1:40, 100 uA sets 4 mA
 
 XCB1  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF: shorts the mirror's noise before the gate feed
