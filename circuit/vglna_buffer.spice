@@ -20,9 +20,9 @@ XCOUT  SRC  RFOUT  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ---- sink bias ----
 * IREF is the core's diode reference (MB1), copied here outside the core
-XMB2  NP    IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.29 ps=4.29
-* copy of MB1: 100 uA into the PMOS mirror
+XMB2  NP    IREF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1
++ ad=0.435 as=0.435 pd=3.29 ps=3.29
+* copy of MB1, same size: 100 uA into the PMOS mirror
 XMP1  NP    NP    VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2  VBUF  NP    VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
