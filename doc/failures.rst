@@ -198,3 +198,28 @@ only V(OUTP) carries second-order terms, through one 1 S node holding
 code 0 (ff_hot). The model then agreed within 0.09 dB at all four corners
 that were run (ss_hot 0.088 dB, ss_cold 0.077 dB, ff_hot 0.034 dB, ff_cold
 0.044 dB).
+
+11. M1's current moves 11 to 18 percent with the gain code
+==========================================================
+
+On the five-bit schematic (estimated wire loads) the bias bench gave M1
+3.84 mA at code 0 and 4.35 mA at code 31 at tt, a change of 13.3 percent, and
+10.9 to 18.3 percent over the five corners. X rises from 0.80 V to 1.05 V as
+the cascodes turn on, because the same current then needs less gate-source
+voltage across 33 fingers than across M2's two, while the mirror's MB1 sits at
+its own gate voltage (0.83 V). M1 at L = 0.15 um had too little output
+resistance to hold its current against that rise. The change of gm1 bends the
+gain law and moves S11 with the code. An amplifier that forces MB1's drain to
+X would be a feedback loop with its own supply, stability and start-up
+benches, so it was not used.
+
+Fix: M1 of 40 fingers of 3 um at L = 0.25 um and MB1 one such finger (1:40 is
+kept), the gate-source MIM removed because M1's own Cgs has grown, and the
+gate coil raised to 15.3 nH with the degeneration coil cut to 0.12 nH. The
+change is 2.9 to 4.6 percent (ss_hot worst). L = 0.30 um held it near
+3.4 percent but took the noise-figure rise to 1.7 to 2.1 dB, because gm over
+Cgs fell by a further quarter. The larger gate coil costs 0.5 dB of noise
+figure at code 0 (2.74 dB at tt, against the budget of 3.0 dB). The buffer's
+copy of the reference had to follow MB1's new size, or the follower ran
+over-biased (11.9 mW at tt). The figures at every corner are in the margin
+record (Changes for margin, Section 7).

@@ -431,3 +431,69 @@ rf`` on the extracted core, are given in the table below.
 
 On the extracted core every margin aim holds: the range is at least 9.01 dB,
 the rise at most 1.24 dB and S11 at most -9.6 dB.
+
+6. Second generation: five bits on the schematic
+================================================
+
+The second generation has 31 steering units of one finger under five bits,
+with M2 of two fingers, so alpha is code/2 and the minimum-gain code is 31.
+Until the new core is drawn, the core's blocks carry estimated wire loads
+taken from the first core's extraction (125 fF from X to OUTS, 137 fF from G
+to RFG, 30 fF on OUTP and 15 fF a finger on each gate line). The margin aims
+stay those of the first release, with the smallest step held at a third of
+the smallest ideal step of the new law (0.011 dB). The figures in this section
+and the next come from the ``rf`` and ``bias`` benches of the five-bit
+schematic (``signoff sim signoff/vglna.toml rf --schematic``). The table below
+gives the starting point. I0 and I31 are M1's current at codes 0 and 31, and
+the change is their difference over I0. The phase spread is that of S21 over
+the 32 codes at 2.44 GHz, and the headroom is X less S less an estimate of
+M1's saturation voltage, least over the codes.
+
+========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
+Corner    I0     I31    Change  Range  NF    Rise   S11     K     Phase  Headroom
+          (mA)   (mA)   (%)     (dB)   (dB)  (dB)   (dB)          (deg)  (V)
+========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
+tt        3.841  4.352  13.30   10.04  2.22  1.087  -10.28  5.44  31.8   0.612
+ss_hot    3.667  4.068  10.93   9.21   2.74  1.224  -12.09  8.22  34.5   0.389
+ss_cold   3.531  3.916  10.89   10.09  1.78  0.864  -12.91  6.71  31.2   0.435
+ff_hot    4.391  5.192  18.25   9.67   2.56  1.232  -8.51   4.57  31.5   0.780
+ff_cold   4.373  5.109  16.83   10.27  1.67  0.743  -8.90   3.75  29.9   0.831
+========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
+
+Every aim but S11 at the ff corners holds, and M1's current moves 11 to
+18 percent with the code (Design failures, note 11).
+
+7. Change 4: M1 and MB1 at L = 0.25 um, no gate-source MIM, Lg 15.3 nH
+======================================================================
+
+M1 became 40 fingers of 3 um at L = 0.25 um and MB1 one such finger, the
+gate-source MIM was removed, the gate coil went to 15.3 nH and the
+degeneration coil to 0.12 nH, and the buffer's copy of the reference followed
+MB1. Three sizes were tried, each with the coils retuned, as the table below
+gives. Attempts 1 and 3 ran on copies of the circuit.
+
+=====================================  ================================================
+Attempt                                Result
+=====================================  ================================================
+1: L = 0.30 um, 40 x 4 um, no MIM      change 3.4 percent at tt, but rise 1.74 to
+                                       2.13 dB and S11 -8.6 dB with Lg 10 to 11.15 nH
+2: L = 0.25 um, 40 x 3 um, no MIM      kept, with Lg 15.3 nH and Ldeg 0.12 nH
+3: L = 0.25 um, 40 x 2.5 um, no MIM    rise 1.40 dB and S11 -8.5 dB at ff_hot
+=====================================  ================================================
+
+The table below gives attempt 2 at every corner. The change now holds within
+5 percent everywhere, the range grows by 0.5 to 1.2 dB, and S11 improves at
+the ff corners. The noise figure at code 0 rises by about 0.5 dB, from the
+larger gate coil's loss, and the rise at ff_hot comes to 1.33 dB, close to
+its aim.
+
+========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
+Corner    I0     I31    Change  Range  NF    Rise   S11     K     Phase  Headroom
+          (mA)   (mA)   (%)     (dB)   (dB)  (dB)   (dB)          (deg)  (V)
+========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
+tt        3.902  4.037  3.46    10.79  2.74  1.069  -11.44  4.57  32.7   0.512
+ss_hot    3.852  4.029  4.59    9.75   3.26  1.225  -11.50  7.24  36.3   0.266
+ss_cold   3.836  3.979  3.74    10.59  2.15  0.737  -9.98   5.36  34.2   0.346
+ff_hot    3.936  4.063  3.23    10.84  3.25  1.330  -11.95  3.87  31.4   0.700
+ff_cold   3.943  4.059  2.94    11.33  2.17  0.782  -10.54  2.94  30.5   0.767
+========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
