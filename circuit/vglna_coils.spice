@@ -10,7 +10,7 @@
 .param lgate = 15.3n   $ tunes Cgs with Cin, S11 balanced between codes 0 and 31
 .param ldeg  = 0.12n   $ Re Zin near 50 ohm with the gate coil's loss
 .param lpri  = 5.00n   $ Q w0 Lpri = 767 ohm: tank and buffer noise small at code 15
-.param lsec  = 1.30n   $ range and rise balanced at ss_hot (see below)
+.param lsec  = 2.60n   $ with the OUTS phase network, range held at ss_hot (see below)
 .param kpri  = 0.3
 
 * gate coil
@@ -31,5 +31,8 @@ KPS  LP    LS    {kpri}
 * read through the measured k_eff = ((1 + alpha) G15/G0 - 1)/alpha (0.28 at tt
 * on the extracted core), not on k sqrt(Lsec/Lpri)/(1 - w0^2 Lsec C_OUTS), which
 * reads near 0.18 here. A larger Lsec trades range for a smaller rise.
+* The phase network on OUTS (vglna_load) takes part of the steered current
+* away from the secondary and turns the rest; 2.6 nH restores the coupling that
+* it costs.
 
 .ends vglna_coils

@@ -95,6 +95,78 @@ XDU4_13  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XDU4_14  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XDU4_15  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
+* ---- tank trim, one per unit ----
+* Each trim capacitor sits on the tank while its unit is off and is released
+* when the unit's gate line rises: the switch's gate is held at GM2 and its
+* source is the unit's own gate line, so no inverted line is needed. The tank
+* then rises with the code and returns the lead that the phase network
+* (vglna_load) takes from the top codes. The units of one bit share their
+* switched node, NT0 to NT4.
+* 1 x 1 um MIM, about 2.6 fF: the smallest capm; 2 um switch: its on resistance
+* is small against the 25 kohm of the trim
+XCT0_00  OUTP  NT0  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST0_00  NT0  GM2  GB0  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT1_00  OUTP  NT1  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST1_00  NT1  GM2  GB1  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT1_01  OUTP  NT1  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST1_01  NT1  GM2  GB1  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT2_00  OUTP  NT2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST2_00  NT2  GM2  GB2  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT2_01  OUTP  NT2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST2_01  NT2  GM2  GB2  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT2_02  OUTP  NT2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST2_02  NT2  GM2  GB2  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT2_03  OUTP  NT2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST2_03  NT2  GM2  GB2  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_00  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_00  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_01  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_01  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_02  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_02  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_03  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_03  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_04  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_04  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_05  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_05  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_06  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_06  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT3_07  OUTP  NT3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST3_07  NT3  GM2  GB3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_00  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_00  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_01  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_01  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_02  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_02  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_03  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_03  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_04  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_04  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_05  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_05  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_06  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_06  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_07  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_07  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_08  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_08  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_09  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_09  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_10  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_10  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_11  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_11  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_12  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_12  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_13  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_13  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_14  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_14  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XCT4_15  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XST4_15  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
 * ---- estimated wire loads ----
 * from the first core's extraction, until this row is drawn: the X and OUTS
 * strips face each other along every finger, and each gate line carries about
