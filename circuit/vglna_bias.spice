@@ -15,8 +15,5 @@ XCB1  IREF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG   IREF  G  VSS  sky130_fd_pr__res_high_po_0p69 l=20
 * 10.2 kohm: 0.07 of F - 1 at code 0, and the gate feed settles within 300 ns
 
-* ---- estimated wire loads ----
-* from the first core's extraction, until the core is drawn again
-CWIREF  IREF  VSS  90f
 
 .ends vglna_bias

@@ -7,9 +7,9 @@
 
 .subckt vglna_coils RFIN RFG S OUTP OUTS VDD VSS
 .param f0 = 2.44e9 q = 10 twopi = 6.283185307
-.param lgate = 15.3n   $ tunes Cgs with Cin, S11 balanced between codes 0 and 31
+.param lgate = 15.0n   $ tunes Cgs with Cin, S11 balanced between codes 0 and 31
 .param ldeg  = 0.12n   $ Re Zin near 50 ohm with the gate coil's loss
-.param lpri  = 5.00n   $ Q w0 Lpri = 767 ohm: tank and buffer noise small at code 15
+.param lpri  = 5.00n   $ Q w0 Lpri = 767 ohm: tank and buffer noise small at code 31
 .param lsec  = 2.60n   $ with the OUTS phase network, range held at ss_hot (see below)
 .param kpri  = 0.3
 

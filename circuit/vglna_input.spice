@@ -31,12 +31,5 @@ XCIN G RFG sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 3.2 pF: over ten times M1's Cgs, so the loop resonance hardly moves;
 * bottom plate on RFG, where its 28 fF to substrate sits ahead of the series cap
 
-* ---- estimated wire loads ----
-* from the first core's extraction, until the core is drawn again
-CWGIN   G    RFG  137f
-CWRFG   RFG  VSS  27f
-CWG     G    VSS  14f
-CWSX    S    X    34f
-CWSG    S    G    9f
 
 .ends vglna_input

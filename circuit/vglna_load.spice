@@ -4,11 +4,12 @@
 
 .subckt vglna_load OUTP OUTS VSS
 
-XCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=14.76 l=14.76
-* 0.44 pF: the unit trim capacitors (vglna_steer) add about 80 fF at code 0.
-* With the devices and wire the 5 nH tank peaks at 2.62 GHz at tt, code 0,
-* so the band stays below the peak at ss with the MIM high (2.48 GHz) and ff
-* is not pushed far past it (2.80 GHz)
+XCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=15.48
+* 0.42 pF, narrow so that the core keeps its width: the unit trim capacitors
+* (vglna_steer) add about 80 fF at code 0. With the devices and the drawn
+* wire the 5 nH tank peaks at 2.64 GHz at tt, code 0, so the band stays below
+* the peak at ss with the MIM high (2.49 GHz) and ff is not pushed far past
+* it (2.82 GHz)
 
 * secondary damping
 XRSN  OUTS  NSN  VSS  sky130_fd_pr__res_high_po_0p69 l=1
@@ -25,13 +26,11 @@ XRPH0  OUTS  NPH  VSS  sky130_fd_pr__res_high_po_5p73 l=0.8
 XRPH1  OUTS  NPH  VSS  sky130_fd_pr__res_high_po_5p73 l=0.8
 * two of about 118 ohm in parallel, of the order of the 40 ohm of Lsec, so the
 * turn is large while most of the current still reaches the secondary
-XCPH   NPH   VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5.1 pF: DC block, 13 ohm at 2.44 GHz
-XCOS   OUTS  VSS  sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-* 0.33 pF: raises the coupled share at the middle codes, where the lag is short
-
-* ---- estimated wire loads ----
-* from the first core's extraction, until the core is drawn again
-CWNSN  NSN  VSS  11f
+XCPH   NPH   VSS  sky130_fd_pr__cap_mim_m3_1 w=57.2 l=43.7
+* 5.1 pF: DC block, 13 ohm at 2.44 GHz; drawn wide to fill the band under
+* the gate MIM array
+XCOS   OUTS  VSS  sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* 0.27 pF, with about 50 fF of the drawn OUTS run beside it: raises the
+* coupled share at the middle codes, where the lag is short
 
 .ends vglna_load

@@ -167,19 +167,5 @@ XST4_14  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XCT4_15  OUTP  NT4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XST4_15  NT4  GM2  GB4  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
-* ---- estimated wire loads ----
-* from the first core's extraction, until this row is drawn: the X and OUTS
-* strips face each other along every finger, and each gate line carries about
-* 15 fF a finger of wire and MIM fringe
-CWXS    X     OUTS  125f
-CWXP    X     OUTP  10f
-CWOUTP  OUTP  VSS   30f
-CWOUTS  OUTS  VSS   12f
-CWGM2   GM2   VSS   30f
-CWGB0   GB0   VSS   15f
-CWGB1   GB1   VSS   30f
-CWGB2   GB2   VSS   60f
-CWGB3   GB3   VSS   120f
-CWGB4   GB4   VSS   240f
 
 .ends vglna_steer

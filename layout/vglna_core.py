@@ -256,11 +256,13 @@ def res_high_po(cell, x, y, length=20.0, width=0.69):
     rect(cell, "psdm", x - 0.11, y - 0.11, x + width + 0.11, top + 0.11)
     rect(cell, "npc", x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
 
-    # Resistor heads take one 0.19 x 2.0 licon each (licon.1b/c).
+    # Resistor heads take 0.19 x 2.0 licon slots (licon.1b/c), as many as the width holds.
+    slots = max(1, int((width - 0.16 + 0.17) // 0.36))
     ends = []
     for low in (y, top - head - 0.08):
-        middle = x + width / 2
-        rect(cell, "licon", middle - 0.095, low + 0.08, middle + 0.095, low + 2.08)
+        for slot in range(slots):
+            middle = x + width / 2 + (slot - (slots - 1) / 2) * 0.36
+            rect(cell, "licon", middle - 0.095, low + 0.08, middle + 0.095, low + 2.08)
         rect(cell, "li", x, low, x + width, low + 2.16)
         cuts(cell, "mcon", x + 0.08, low + 0.09, x + width - 0.08, low + 2.07, 0.17, 0.19)
         ends.append(rect(cell, "met1", x + 0.05, low + 0.03, x + width - 0.05, low + 2.13))
@@ -270,41 +272,60 @@ def res_high_po(cell, x, y, length=20.0, width=0.69):
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-# The gate lines run along the top edge. Under them at the right, the cascode
+# The gate lines run under the top band. Under them at the right, the cascode
 # row stands on the input row inside one tap ring, with C_P and the gate MIM
-# array to its left and Cin, CGS and CB1 along the bottom. The secondary's
+# array to its left and Cin and CB1 along the bottom. The secondary's
 # damping sits at the OUTS end of the cascode row, RSN outside the ring and
-# CSN over the row's right half.
+# CSN over the row's right half. The top band holds the tank trims and their
+# switches over C_P, and the bottom band the OUTS phase network under the
+# array, reached by a met2 run from the OUTS bar.
 
-WIDTH, HEIGHT = 146.0, 90.0
+BOTTOM_BAND = 15.0
+TOP_BAND    = 13.5
+CORE_TOP    = BOTTOM_BAND + 91.0
+WIDTH, HEIGHT = 148.5, CORE_TOP + TOP_BAND
 
-LINES      = ["GB3", "GB2", "GB1", "GB0", "GM2"]      # bottom to top
+LINES      = ["GB4", "GB3", "GB2", "GB1", "GB0", "GM2"]      # bottom to top
 LINE_WIDTH = 0.6
 LINE_PITCH = 1.0
-LINE_TOP   = HEIGHT - 1.0
+LINE_TOP   = CORE_TOP - 1.0
 
-# Bit of each steering finger outward from M2, the same on both sides.
-SIDE_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
+# Bit of each steering unit outward from M2, the same on both sides; the B0
+# unit stands between M2 and the right side, because a finger between M2's
+# two would share their OUTP strip.
+SIDE_ORDER = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4]
 
 MIM_SIZE   = 12.0
 MIM_PITCH  = 13.0
-ARRAY_LEFT = 0.6
-COLUMNS    = ["GB3", "GB3", "GB3", "GB3", "GB2", "GB2", "GB1", ["GM2", "GM2", "GB0", "GB0"]]
+ARRAY_LEFT = 1.6
+COLUMNS    = [["GB4"] * 4 + ["GB0"], "GB4", "GB4", "GB4", "GB3", "GB3", "GB2", ["GM2", "GM2", "GB1", "GB1"]]
 
-M1_WIDTH   = 4.0
+M1_WIDTH   = 3.0
+M1_LENGTH  = 0.25
 CAS_WIDTH  = 24.0
 CAS_LENGTH = 0.2
 ROW_GAP    = 1.0      # input row top to cascode row bottom
 RING_GAP   = 0.5      # diffusion to tap ring
 MB1_GAP    = 0.7      # keeps nsdm.2 between MB1 and the input row
 
-CP_SIZE    = 16.2
+CP_WIDTH   = 13.5     # narrow and tall, so the longer input row fits the core's width
+CP_LENGTH  = 15.48
 CIN_SIZE   = 40.0
-CGS_SIZE   = 7.0
 CB1_SIZE   = 30.0
 RG_LENGTH  = 20.0
 RSN_LENGTH = 1.0
 CSN_SIZE   = 10.0
+
+# OUTS phase network: two res_high_po_5p73, the DC block and the OUTS MIM
+RPH_LENGTH = 0.8
+RPH_WIDTH  = 5.73
+CPH_WIDTH, CPH_LENGTH = 57.2, 43.7
+COS_SIZE   = 11.5
+
+# Tank trims: 1 x 1 um MIMs at the capm pitch, and 2 um switches a unit
+TRIM_PITCH = 1.84
+TRIM_COLUMNS = {4: 4, 3: 2, 2: 1, 1: 1, 0: 1}
+SWITCH_WIDTH = 2.0
 
 # Every met3 off a MIM's own bottom plate keeps 1.34 from its capm (Magic capm.11),
 # and two bottom plates keep 1.2 beyond 0.14 around their capm (capm.2b).
@@ -328,21 +349,21 @@ def build():
 
     # ---- C_P ----
     cp_left = array_right + 1.6
-    cp = mim(core, cp_left, HEIGHT - 0.7 - CP_SIZE, CP_SIZE, CP_SIZE)
+    cp = mim(core, cp_left, CORE_TOP - 0.7 - CP_LENGTH, CP_WIDTH, CP_LENGTH)
 
     # ---- input row and MB1 ----
-    ring_left = cp_left + CP_SIZE + 0.7 + TAP_WIDTH
+    ring_left = cp_left + CP_WIDTH + 0.7 + TAP_WIDTH
     mb1_left = ring_left + RING_GAP
-    mb1 = nfet_row(core, mb1_left, m1_bottom, M1_WIDTH, 1, ties=[(0, 1)])
-    m1_left = mb1_left + 2 * DIFF_END + 0.15 + MB1_GAP
-    m1 = nfet_row(core, m1_left, m1_bottom, M1_WIDTH, 40, dummies=True)
-    m1_right = m1_left + 2 * DIFF_END + 41 * (0.15 + CONTACTED) + 0.15
+    mb1 = nfet_row(core, mb1_left, m1_bottom, M1_WIDTH, 1, length=M1_LENGTH, ties=[(0, 1)])
+    m1_left = mb1_left + 2 * DIFF_END + M1_LENGTH + MB1_GAP
+    m1 = nfet_row(core, m1_left, m1_bottom, M1_WIDTH, 40, dummies=True, length=M1_LENGTH)
+    m1_right = m1_left + 2 * DIFF_END + 41 * (M1_LENGTH + CONTACTED) + M1_LENGTH
 
     # ---- cascode row, gate heads up ----
-    cas_span = 2 * DIFF_END + 33 * (CAS_LENGTH + CONTACTED) + CAS_LENGTH
+    cas_span = 2 * DIFF_END + 34 * (CAS_LENGTH + CONTACTED) + CAS_LENGTH
     cas_left = m1_left + round((m1_right - m1_left - cas_span) / 2, 3)
     cas = flipped(core, cascode_top, lambda cell: nfet_row(
-        cell, cas_left, 0, CAS_WIDTH, 32, "sky130_fd_pr__nfet_01v8_lvt", dummies=True, length=CAS_LENGTH))
+        cell, cas_left, 0, CAS_WIDTH, 33, "sky130_fd_pr__nfet_01v8_lvt", dummies=True, length=CAS_LENGTH))
 
     # ---- tap ring ----
     ring = db.DBox(ring_left, m1_bottom - 1.3, m1_right + RING_GAP, LINE_TOP + 0.3)
@@ -398,14 +419,12 @@ def build():
     rect(core, "met3", middle - 0.5, low, middle + 0.5, high)
     cuts(core, "via3", middle - 0.41, low + 0.09, middle + 0.41, high - 0.09, 0.2, 0.2)
     rect(core, "met4", cp["top"].right - 0.5, low, middle + 0.5, high)
-    outp = rect(core, "met4", cp["top"].center().x - 3, cp["top"].top, cp["top"].center().x + 3, HEIGHT)
-    label(core, "met4", "OUTP", db.DBox(outp.left, HEIGHT - 0.5, outp.right, HEIGHT))
 
     # ---- CSN over the OUTS end of the cascode row ----
     # It keeps MIM_CLEAR from the OUTP riser on its left and from the met3 of the
     # RSN head below it. Its bottom plate drops to the ring on a met3 tab.
     nsn = stack(core, nsn_head, "met1", "met4")
-    csn = mim(core, middle + 0.5 + MIM_CLEAR, nsn.top + MIM_CLEAR, CSN_SIZE, CSN_SIZE)
+    csn = mim(core, max(middle + 0.5 + MIM_CLEAR, nsn.right + 0.5 - CSN_SIZE), nsn.top + MIM_CLEAR, CSN_SIZE, CSN_SIZE)
     rect(core, "met4", nsn.left, nsn.bottom, nsn.right, csn["top"].bottom + 0.5)
     tab = stack(core, db.DBox(ring.right + 0.01, nsn.bottom, ring.right + 0.4, csn["bottom"].bottom), "met1", "met3")
     rect(core, "met3", tab.left, tab.bottom, tab.right, csn["bottom"].top)
@@ -418,20 +437,24 @@ def build():
         lines[net] = rect(core, "met2", 0, top - LINE_WIDTH, line_right, top)
         label(core, "met2", net, db.DBox(0, top - LINE_WIDTH, 0.5, top))
 
-    gate_nets = [f"GB{bit}" for bit in reversed(SIDE_ORDER)] + ["GM2", "GM2"] + [f"GB{bit}" for bit in SIDE_ORDER]
+    gate_nets = ([f"GB{bit}" for bit in reversed(SIDE_ORDER)] + ["GM2", "GM2", "GB0"]
+                 + [f"GB{bit}" for bit in SIDE_ORDER])
     for head, net in zip(cas["gates"], gate_nets):
         line = lines[net]
         rect(core, "met1", head.left, head.bottom, head.right, line.top)
         cuts(core, "via", head.left + 0.055, line.bottom + 0.085, head.right - 0.055, line.top - 0.085, 0.15, 0.17)
 
     # ---- gate decoupling array ----
-    # A column joins its line by a met4 riser from its top plate. The GB0 pair at
-    # the foot of the last column rises through the gap on that column's left.
+    # A column joins its line by a met4 riser from its top plate. Where the foot
+    # of a column holds another line's MIMs, they rise through the gap on that
+    # column's left: the GB1 pair of the last column, and the one GB0 MIM, a
+    # fifth row under the first column.
     plates = []
     for column, nets in enumerate(COLUMNS):
         nets = [nets] * 4 if isinstance(nets, str) else nets
         x = ARRAY_LEFT + column * MIM_PITCH
-        caps = [mim(core, x, array_top - MIM_SIZE - row * MIM_PITCH, MIM_SIZE, MIM_SIZE) for row in range(4)]
+        caps = [mim(core, x, array_top - MIM_SIZE - row * MIM_PITCH, MIM_SIZE, MIM_SIZE)
+                for row in range(len(nets))]
         plates += [cap["bottom"] for cap in caps]
         for upper, lower, net, next_net in zip(caps, caps[1:], nets, nets[1:]):
             if net == next_net:
@@ -444,28 +467,26 @@ def build():
             line = lines[nets[-1]]
             gap = x - (MIM_PITCH - MIM_SIZE) / 2
             riser = rect(core, "met4", gap - 0.2, caps[-1]["top"].bottom, gap + 0.2, line.top)
-            for cap in caps[2:]:
-                rect(core, "met4", riser.right, cap["top"].bottom, cap["top"].left, cap["top"].top)
+            for cap, net in zip(caps, nets):
+                if net == nets[-1]:
+                    rect(core, "met4", riser.right, cap["top"].bottom, cap["top"].left, cap["top"].top)
             stack(core, db.DBox(gap - 0.5, line.bottom, gap + 0.5, line.top), "met2", "met4")
 
     # one VSS sheet under the array, C_P and CB1
     cb1 = mim(core, array_right - CB1_SIZE, array_bottom - 1.2 - CB1_SIZE, CB1_SIZE, CB1_SIZE)
     sheet = rect(core, "met3", 0, cb1["bottom"].top, plates[-1].right, plates[0].top)
+    # The fifth-row MIM's corner comes within 1.2 of the next column's (capm.2b),
+    # so the sheet reaches down past it.
+    foot = min(plate.bottom for plate in plates)
+    rect(core, "met3", 0, foot, ARRAY_LEFT + MIM_PITCH + MIM_SIZE / 2, sheet.bottom)
     rect(core, "met3", sheet.right, cp["bottom"].bottom, cp["bottom"].left, sheet.top)
     label(core, "met3", "VSS", db.DBox(0, sheet.bottom, 0.5, sheet.top))
 
-    # ---- Cin and CGS ----
-    cgs_top = ring.bottom - TAP_WIDTH - 0.5
-    cgs = mim(core, WIDTH - 1.1 - CGS_SIZE, cgs_top - CGS_SIZE, CGS_SIZE, CGS_SIZE)
-    cin_top = cgs_top - CGS_SIZE - 2.0
+    # ---- Cin ----
+    cin_top = BOTTOM_BAND + CIN_SIZE + 0.6
     cin = mim(core, WIDTH - 0.6 - CIN_SIZE, cin_top - CIN_SIZE, CIN_SIZE, CIN_SIZE)
-    rect(core, "met4", cgs["top"].left + 1, cin["top"].top, cgs["top"].right - 1, cgs["top"].bottom)
     rfg = rect(core, "met3", cin["bottom"].center().x - 5, 0, cin["bottom"].center().x + 5, cin["bottom"].bottom)
     label(core, "met3", "RFG", db.DBox(rfg.left, 0, rfg.right, 0.5))
-
-    # S down to the bottom plate of CGS at the right edge
-    s_drop = stack(core, db.DBox(WIDTH - 1.6, s_bar.bottom, WIDTH - 0.4, s_bar.top), "met2", "met3")
-    rect(core, "met3", s_drop.left, cgs["bottom"].top - 0.5, s_drop.right, s_drop.top)
 
     # ---- bias resistor, G at its lower end and IREF at its upper end ----
     rg_left = cp_left + 8
@@ -489,6 +510,96 @@ def build():
     rect(core, "met4", riser.right, iref_end.bottom + 0.1, iref_end.right, riser.top)
     iref = rect(core, "met4", cb1["top"].center().x - 3, 0, cb1["top"].center().x + 3, cb1["top"].bottom)
     label(core, "met4", "IREF", db.DBox(iref.left, 0, iref.right, 0.5))
+
+
+    # ---- OUTS phase network, bottom band ----
+    # OUTS leaves the left end of its bar on met2, passes over the ring and
+    # above RG, drops in the channel between the array and C_P, and runs under
+    # the array to the resistors' lower heads at the left edge. The bottom
+    # plates of the DC block and the OUTS MIM join the array's VSS sheet.
+    cph = mim(core, ARRAY_LEFT + 14.4, plates[-1].bottom - 2.0 - CPH_LENGTH, CPH_WIDTH, CPH_LENGTH)
+    rect(core, "met3", cph["bottom"].left, cph["bottom"].top, cph["bottom"].right, sheet.bottom + 0.1)
+    rect(core, "met3", cph["bottom"].right, cph["bottom"].bottom, cb1["bottom"].left, cb1["bottom"].top)
+    cos = mim(core, ARRAY_LEFT, 1.2, COS_SIZE, COS_SIZE)
+    rect(core, "met3", cos["bottom"].right, cos["bottom"].bottom, cph["bottom"].left, cos["bottom"].top + 1.2)
+    rph = [res_high_po(core, ARRAY_LEFT + index * (RPH_WIDTH + 1.5), cos["bottom"].top + MIM_CLEAR + 0.8,
+                       RPH_LENGTH, RPH_WIDTH) for index in range(2)]
+    lowers = [resistor["ends"][0] for resistor in rph]
+    uppers = [resistor["ends"][1] for resistor in rph]
+
+    channel = array_right + 0.3
+    rect(core, "met2", channel, outs.bottom, outs.left, outs.top)
+    rect(core, "met2", channel, plates[-1].bottom - 0.9, channel + 0.6, outs.top)
+    down = lowers[0].right + 0.45
+    rect(core, "met2", down, plates[-1].bottom - 0.9, channel + 0.6, plates[-1].bottom - 0.3)
+    rect(core, "met2", down, lowers[0].bottom + 0.3, down + 0.6, plates[-1].bottom - 0.3)
+    strap(core, lowers, lowers[0].bottom + 0.3, lowers[0].top - 0.3)
+
+    # OUTS down to the top plate of its MIM, NPH across to the DC block
+    for lower in lowers:
+        stack(core, lower, "met1", "met4")
+        rect(core, "met4", lower.left + 0.5, cos["top"].top - 0.5, lower.right - 0.5, lower.top)
+    for upper in uppers:
+        stack(core, upper, "met1", "met4")
+    rect(core, "met4", uppers[0].left, uppers[0].bottom, cph["top"].left + 0.5, uppers[0].top)
+
+    # ---- tank trims and their switches, top band ----
+    # Each bit's switches are one finger row over C_P, drains on the bit's
+    # trim node, sources on its gate line, gates on GM2. A tap strip runs over
+    # the rows to the ring's corner, and the trims stand over it, top plates
+    # joined on met4 and tied to C_P's top plate.
+    row_bottom = CORE_TOP + 1.3
+    tap = tap_strip(core, 100.0, row_bottom + SWITCH_WIDTH + 0.4, ring.left - 99.8)
+    rect(core, "met1", ring.left - 0.35, ring.top + 0.1, ring.left - 0.06, tap["met1"].top)
+    base = tap["box"].top + 1.0
+    left = 98.9
+    sheet_top = base + (max(2 ** bit // columns for bit, columns in TRIM_COLUMNS.items()) - 1) * TRIM_PITCH + 1.4
+    gate_pads = []
+    for bit in (4, 3, 2, 1, 0):
+        units = 2 ** bit
+        row = nfet_row(core, left, row_bottom, SWITCH_WIDTH, units)
+        gate_pads += row["gates"]
+        sources, drains = row["strips"][0::2], row["strips"][1::2]
+        source_bar = strap(core, sources, row_bottom + 0.15, row_bottom + 0.85)
+        drain_bar = strap(core, drains, row_bottom + 1.15, row_bottom + 1.85)
+
+        # source bar down to the bit's line on met1, left of the row's gate heads
+        line = lines[f"GB{bit}"]
+        drop = rect(core, "met1", left - 0.75, line.bottom, left - 0.45, source_bar.top)
+        rect(core, "met2", drop.left, source_bar.bottom, source_bar.left, source_bar.top)
+        cuts(core, "via", drop.left + 0.075, line.bottom + 0.085, drop.right - 0.075, line.top - 0.085, 0.15, 0.17)
+        cuts(core, "via", drop.left + 0.075, source_bar.bottom + 0.085, drop.right - 0.075, source_bar.top - 0.085, 0.15, 0.17)
+
+        # the bit's trims over the tap strip, on one met3 plate that drops to the drain bar
+        columns = TRIM_COLUMNS[bit]
+        rows = units // columns
+        span = (columns - 1) * TRIM_PITCH + 1.0
+        middle = (drain_bar.left + drain_bar.right) / 2
+        first = middle - span / 2
+        caps = [mim(core, first + column * TRIM_PITCH, base + level * TRIM_PITCH, 1.0, 1.0)
+                for column in range(columns) for level in range(rows)]
+        pad = rect(core, "met2", middle - 0.5, drain_bar.bottom, middle + 0.5, drain_bar.top)
+        rect(core, "met3", first - 0.2, pad.bottom, first + span + 0.2, base + (rows - 1) * TRIM_PITCH + 1.2)
+        cuts(core, "via2", pad.left + 0.1, pad.bottom + 0.1, pad.right - 0.1, pad.top - 0.1, 0.2, 0.2)
+        rect(core, "met4", first + 0.2, base + 0.2, first + span - 0.2, sheet_top)
+        # the GM2 drop stands in the wider gap before bit 0's row
+        gap = 1.6 if bit == 1 else 1.4
+        if bit == 1:
+            gm2_drop = row["box"].right + 0.25
+        left = row["box"].right + gap
+
+    # gates to GM2: one met2 bar under every row, a met1 drop to the line
+    gate_bar = strap(core, gate_pads, row_bottom - 0.98, row_bottom - 0.13)
+    line = lines["GM2"]
+    drop = rect(core, "met1", gm2_drop, line.bottom, gm2_drop + 0.3, gate_bar.top)
+    cuts(core, "via", drop.left + 0.075, line.bottom + 0.085, drop.right - 0.075, line.top - 0.085, 0.15, 0.17)
+    cuts(core, "via", drop.left + 0.075, gate_bar.bottom + 0.085, drop.right - 0.075, gate_bar.top - 0.085, 0.15, 0.17)
+
+    # OUTP: C_P's top plate up past the rows to a met4 bar over the trims, and the label
+    top_bar = rect(core, "met4", 98.9, sheet_top - 0.6, left - gap, sheet_top)
+    rect(core, "met4", cp["top"].left + 1, cp["top"].top - 0.5, cp["top"].left + 2, top_bar.top)
+    outp = rect(core, "met4", top_bar.left, top_bar.bottom, top_bar.left + 3, HEIGHT)
+    label(core, "met4", "OUTP", db.DBox(outp.left, HEIGHT - 0.5, outp.right, HEIGHT))
 
     rect(core, "boundary", 0, 0, WIDTH, HEIGHT)
     core.flatten(-1, True)
