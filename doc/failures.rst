@@ -223,3 +223,47 @@ figure at code 0 (2.74 dB at tt, against the budget of 3.0 dB). The buffer's
 copy of the reference had to follow MB1's new size, or the follower ran
 over-biased (11.9 mW at tt). The figures at every corner are in the margin
 record (Changes for margin, Section 7).
+
+12. S21's phase spreads 32 degrees over the codes
+=================================================
+
+On the five-bit schematic the phase of S21 at 2.44 GHz rose by 31.8 degrees
+from code 0 to code 31 at tt (29.9 to 34.5 degrees over the corners), tracking
+the gain. A receiver's gain control that steps the code during a packet then
+turns the signal's phase with each step. The spread was split into its parts
+at tt with one diagnostic run each on copies of the circuit, none of them
+committed. The phase of S21 was also cut into a chain (gate voltage, M1's
+current, the cascode currents, OUTP, the buffer), whose parts add up to S21's
+phase at every code. The runs are given in the table below.
+
+=====================================================  ========  ==========================
+Run                                                    Spread    Share it implies
+=====================================================  ========  ==========================
+as designed                                            31.8 deg
+gate node driven from an ideal source                  17.4 deg  input loop, 14.4 deg
+cascode currents against M1's current (from chain)     21.9 deg  X pole, about 22 deg
+input AC-grounded, current into OUTP and OUTS          5.7 deg   tank, about 6 deg
+k = 0 in the coils                                     37.0 deg  coupling removes 5 deg
+=====================================================  ========  ==========================
+
+Each part follows alpha/(1 + alpha): code 1 alone gives 9.2 degrees and code 4
+gives 20.4. Both large parts come from the impedance at X, which falls as the
+units turn on, directly (the X pole) and through M1's Cgd (the input loop).
+With M1 at L = 0.25 um the runs gave 32.7, 18.8, 21.1 and 38.0 degrees, and
+M1 itself added 2.3 degrees.
+
+Fix: the compensation of the margin record (Changes for margin, Section 8). A
+static network on OUTS turns the coupled current, whose share grows with the
+code, and each unit's gate line releases a small trim from the tank as the
+unit turns on. The spread on the extracted core is 7.6 degrees at tt and 14.5
+degrees at worst (ff_cold), against 5 and 10 degrees. The rows stay open after
+three recorded attempts, for these reasons. The coupled share,
+alpha k/(1 + alpha k), rises more slowly with the code than the spread does,
+so a network on OUTS alone bottomed out near 9 degrees at tt. The tank's
+phase slope at 2.44 GHz is about four times steeper at ss, where the tank lies
+near the band, than at ff, so a trim that holds ss_hot moves ff the other way.
+An element at the gate node that holds the gate capacitance over the codes
+removes the input loop's share but also the extra gate voltage that the last
+codes get today, which cost 0.5 to 0.6 dB of noise-figure rise at ss_hot.
+Capacitance at X was not tried, because it lets the steering noise through
+uncancelled (the design review's DR-22).

@@ -497,3 +497,105 @@ ss_cold   3.836  3.979  3.74    10.59  2.15  0.737  -9.98   5.36  34.2   0.346
 ff_hot    3.936  4.063  3.23    10.84  3.25  1.330  -11.95  3.87  31.4   0.700
 ff_cold   3.943  4.059  2.94    11.33  2.17  0.782  -10.54  2.94  30.5   0.767
 ========  =====  =====  ======  =====  ====  =====  ======  ====  =====  ========
+
+8. Phase compensation: three attempts
+=====================================
+
+The phase rows of the configuration ask for a spread of S21's phase over the
+32 codes at 2.44 GHz of at most 5 degrees at tt and 10 degrees at every
+corner. Their cause is in Design failures, note 12. Three attempts were run,
+in the order of the architecture, each through ``rf`` at ss_hot first with
+the last code's noise table read, then at every corner. They were tuned on the
+circuit of Section 6 and run again unchanged on that of Section 7. The tables
+below give the second run. Spread is at 2.40, 2.44 and 2.48 GHz.
+
+Attempt 1 was a static network on OUTS alone: Lsec 2.2 nH, and two
+res_high_po_5p73 of 0.8 um in parallel (about 59 ohm) in series with a 6.2 pF
+MIM from OUTS to VSS. It missed the rise's aim at ff_hot.
+
+========  =====  =====  ======  ====  ==================  ====  =====
+Corner    Range  Rise   S11     K     Spread (deg)        NF    S21
+          (dB)   (dB)   (dB)                              (dB)  (dB)
+========  =====  =====  ======  ====  ==================  ====  =====
+tt        10.23  1.093  -11.80  10.6  11.1 / 11.1 / 10.9  2.76  23.11
+ss_hot    9.10   1.176  -11.85  14.8  15.1 / 15.2 / 15.0  3.28  22.89
+ss_cold   9.97   0.713  -10.95  11.3  12.3 / 12.6 / 12.6  2.16  26.20
+ff_hot    10.48  1.450  -12.40  9.9   11.0 / 11.3 / 11.6  3.27  20.54
+ff_cold   11.00  0.861  -10.47  7.6   10.5 / 10.8 / 11.1  2.18  24.05
+========  =====  =====  ======  ====  ==================  ====  =====
+
+Attempt 2 added a tank trim per unit to a retuned network: Lsec 2.6 nH, the
+two resistors with a 5.1 pF block, 0.33 pF from OUTS to VSS, and on each unit
+a 1 x 1 um MIM from OUTP through a 2 um switch to the unit's own gate line,
+with the switch's gate on GM2, so the trim sits on the tank while the unit is
+off. C_P went to 0.44 pF to keep the code-0 peak. The phase network takes
+0.075 of F - 1 at code 31 and ss_hot, and the trims add nothing there because
+their switches are off. It keeps every margin aim and was chosen.
+
+========  =====  =====  ======  ====  ==================  ====  =====
+Corner    Range  Rise   S11     K     Spread (deg)        NF    S21
+          (dB)   (dB)   (dB)                              (dB)  (dB)
+========  =====  =====  ======  ====  ==================  ====  =====
+tt        10.50  0.905  -11.86  12.3  8.3 / 7.8 / 7.3     2.76  22.59
+ss_hot    9.37   0.894  -11.96  18.2  13.0 / 14.8 / 16.2  3.29  22.32
+ss_cold   10.33  0.542  -11.12  13.8  9.6 / 11.4 / 13.0   2.16  25.65
+ff_hot    10.42  1.284  -12.56  10.8  14.7 / 14.8 / 15.0  3.27  19.92
+ff_cold   10.95  0.748  -10.67  8.2   14.8 / 15.0 / 15.3  2.18  23.40
+========  =====  =====  ======  ====  ==================  ====  =====
+
+Attempt 3 put the network of attempt 1 (with Lsec 2.0 nH and a 3.2 pF block)
+beside a bank on M1's gate: five MIMs of 8 to 23 fF, element k grounded while
+the code is at least 2^k by switches on GBk to GB4 in parallel. On the
+circuit of Section 6 it held every corner within 10 degrees (7.9 to 8.3 at
+2.44 GHz) but missed the range's aim at ff_hot (8.28 dB) and the rise's at
+ss_hot (1.358 dB), and raised the 7-to-8 step to 0.54 dB. On the circuit of
+Section 7, whose gate has no MIM, its bank was mis-sized: S11 went to -5.0 to
+-7.3 dB and the rise to 2.07 dB.
+
+None of the attempts meets the phase rows, which therefore stay open with
+attempt 2's figures. Moving C_P by 2 percent either way moved ss_hot's spread
+one way and ff_cold's the other (14.76 um: 14.8 and 15.0 degrees; 14.25 um:
+10.8 and 15.7 degrees), so C_P stayed where the worst corner is least.
+
+9. Change 5: retune on the extracted core
+=========================================
+
+The core was drawn with the row, the trims and the phase network
+(``layout/vglna_core.py``), and every bench moved to the extracted core. The
+drawn OUTP wiring lowered the tank by about 0.9 percent, and the run of OUTS
+to the phase network under the array added about 50 fF to OUTS. Code 0 at
+2.48 GHz then set S11 at every corner (-9.02 dB at ff_cold). C_P was cut to
+0.42 pF (13.5 by 15.48 um), the OUTS MIM to 0.27 pF (11.5 um) and the gate
+coil to 15.0 nH. The tables below give the extracted core before and after,
+from ``signoff sim signoff/vglna.toml rf``.
+
+Before, as drawn:
+
+========  =====  =====  ======  ====  ==================  ====  =====  ========
+Corner    Range  Rise   S11     K     Spread (deg)        NF    S21    Peak
+          (dB)   (dB)   (dB)                              (dB)  (dB)   (GHz)
+========  =====  =====  ======  ====  ==================  ====  =====  ========
+tt        10.16  0.903  -10.11  12.3  8.1 / 7.7 / 7.2     2.76  22.39  2.595
+ss_hot    8.85   0.884  -12.12  18.1  12.7 / 13.9 / 14.7  3.31  21.89  2.457
+ss_cold   9.80   0.539  -9.75   13.7  9.6 / 10.9 / 11.9   2.17  25.21  2.453
+ff_hot    10.17  1.287  -10.72  10.8  14.6 / 14.8 / 15.1  3.26  19.83  2.773
+ff_cold   10.71  0.758  -9.02   8.3   14.7 / 15.0 / 15.3  2.17  23.28  2.787
+========  =====  =====  ======  ====  ==================  ====  =====  ========
+
+After:
+
+========  =====  =====  ======  ====  ==================  ====  =====  ========
+Corner    Range  Rise   S11     K     Spread (deg)        NF    S21    Peak
+          (dB)   (dB)   (dB)                              (dB)  (dB)   (GHz)
+========  =====  =====  ======  ====  ==================  ====  =====  ========
+tt        10.37  0.932  -11.44  11.4  8.0 / 7.6 / 7.2     2.73  22.08  2.636
+ss_hot    9.37   0.922  -11.72  16.8  12.5 / 14.0 / 15.4  3.28  21.73  2.493
+ss_cold   10.30  0.556  -10.68  12.7  9.3 / 10.9 / 12.4   2.14  25.06  2.490
+ff_hot    10.30  1.324  -12.21  10.1  14.1 / 14.3 / 14.5  3.23  19.56  2.817
+ff_cold   10.84  0.772  -10.19  7.7   14.2 / 14.5 / 14.7  2.14  23.04  2.832
+========  =====  =====  ======  ====  ==================  ====  =====  ========
+
+Every margin aim holds on the extracted core: range at least 9.37 dB, rise at
+most 1.324 dB and S11 at most -10.19 dB. With Lg at 14.7 nH the worst S11 moved
+to ss_hot (-10.40 dB) but the rise at ff_hot came to 1.339 dB, so 15.0 nH was
+kept.
