@@ -12,33 +12,55 @@ XPD2  B2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1
 XPD3  B3  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD4  B4  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- gate drivers ----
-* two inverters a bit; M2's own pair has its input tied high
-XDN1M2  NM2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1M2  NM2  VDD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2M2  GM2  NM2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2M2  GM2  NM2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B0  NB0  B0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B0  NB0  B0  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B0  GB0  NB0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B0  GB0  NB0  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B1  NB1  B1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B1  NB1  B1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B1  GB1  NB1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B1  GB1  NB1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B2  NB2  B2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B2  NB2  B2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B2  GB2  NB2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B2  GB2  NB2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B3  NB3  B3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B3  NB3  B3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B3  GB3  NB3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B3  GB3  NB3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1B4  NB4  B4  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1B4  NB4  B4  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2B4  GB4  NB4  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2B4  GB4  NB4  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum inverters: the gates are static, the core's MIMs hold them at RF
+* ---- M2's driver ----
+* input tied high, so its line sits at VDD and never switches
+XDN1M2  NM2  VDD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XDP1M2  NM2  VDD  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XDN2M2  GM2  NM2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XDP2M2  GM2  NM2  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ---- gain-bit drivers ----
+* A steering unit takes its share against M2 only within about 0.2 V of VDD,
+* so a rising line gains its current at the end of its swing and a falling
+* line loses it at the start. A falling line therefore stays within 0.1 V of
+* VDD until about 2 ns after a rising line has got there (tt) and then leaves
+* slowly, so a carry passes through codes of lower gain instead of code 0.
+* Every size scales with its line (2^k fingers of 0.34 pF). The P1 and P2
+* widths carry trims of up to 37 percent that line the five bits up at tt,
+* because neither a device's drive nor a line's load is exactly proportional
+* to its width.
+
+* first-stage pull-down, 0.42 um a finger at L = 1: NB falls over about 1 ns,
+* so the output pull-up turns on gently and a rising line does not ring the tank
+XDN1B4  NB4  B4   VSS  VSS  sky130_fd_pr__nfet_01v8  w=6.72  l=1     ad=1.949  as=1.949  pd=14.02  ps=14.02
+XDN1B3  NB3  B3   VSS  VSS  sky130_fd_pr__nfet_01v8  w=3.36  l=1     ad=0.974  as=0.974  pd=7.30   ps=7.30
+XDN1B2  NB2  B2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.68  l=1     ad=0.487  as=0.487  pd=3.94   ps=3.94
+XDN1B1  NB1  B1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=1     ad=0.244  as=0.244  pd=2.26   ps=2.26
+XDN1B0  NB0  B0   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* first-stage pull-up, 0.42 um a finger at L = 2.4, trimmed: its slow charge
+* of NB holds a falling line at VDD until the rising lines are near VDD
+XDP1B4  NB4  B4   VDD  VDD  sky130_fd_pr__pfet_01v8  w=9.19  l=2.4   ad=2.665  as=2.665  pd=18.96  ps=18.96
+XDP1B3  NB3  B3   VDD  VDD  sky130_fd_pr__pfet_01v8  w=4.43  l=2.4   ad=1.285  as=1.285  pd=9.44   ps=9.44
+XDP1B2  NB2  B2   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2.15  l=2.4   ad=0.623  as=0.623  pd=4.88   ps=4.88
+XDP1B1  NB1  B1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1.00  l=2.4   ad=0.290  as=0.290  pd=2.58   ps=2.58
+XDP1B0  NB0  B0   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=2.4   ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* output pull-down, 1 um a finger at L = 4: a falling line leaves VDD over a
+* few ns, and the long gate is most of NB's load for the delay above
+XDN2B4  GB4  NB4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=16    l=4     ad=4.640  as=4.640  pd=32.58  ps=32.58
+XDN2B3  GB3  NB3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=8     l=4     ad=2.320  as=2.320  pd=16.58  ps=16.58
+XDN2B2  GB2  NB2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4     l=4     ad=1.160  as=1.160  pd=8.58   ps=8.58
+XDN2B1  GB1  NB1  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=4     ad=0.580  as=0.580  pd=4.58   ps=4.58
+XDN2B0  GB0  NB0  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1     l=4     ad=0.290  as=0.290  pd=2.58   ps=2.58
+
+* output pull-up, 1 um a finger, trimmed: a line reaches VDD - 0.1 V in about
+* 6 ns, slow enough that turning on all 31 units does not ring the tank
+XDP2B4  GB4  NB4  VDD  VDD  sky130_fd_pr__pfet_01v8  w=16.3  l=0.15  ad=4.727  as=4.727  pd=33.18  ps=33.18
+XDP2B3  GB3  NB3  VDD  VDD  sky130_fd_pr__pfet_01v8  w=8     l=0.15  ad=2.320  as=2.320  pd=16.58  ps=16.58
+XDP2B2  GB2  NB2  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4.09  l=0.15  ad=1.186  as=1.186  pd=8.76   ps=8.76
+XDP2B1  GB1  NB1  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2.12  l=0.15  ad=0.615  as=0.615  pd=4.82   ps=4.82
+XDP2B0  GB0  NB0  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1.08  l=0.15  ad=0.313  as=0.313  pd=2.74   ps=2.74
 
 * ---- estimated wire loads ----
 * driver outputs run to the core's gate lines
