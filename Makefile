@@ -38,6 +38,8 @@ crossings: layout
 	cat build/signoff/crossings.sim.tran/spec/table.md; \
 	signoff sim benches/crossings.toml model --corner $(CROSSINGS) || status=1; \
 	cat build/signoff/crossings.sim.model/spec/table.md; \
+	signoff sim benches/crossings.toml bias --corner $(CROSSINGS) || status=1; \
+	cat build/signoff/crossings.sim.bias/spec/table.md; \
 	exit $$status
 
 # ---- mismatch steps at the slow hot corner, outside CI ----
