@@ -231,3 +231,34 @@ The model's S21 stays within 0.1 dB of the amplifier's, and its tank within
 0.05 percent in frequency and 2 percent in Q, at every crossing. The model
 gives a noise-figure rise 0.04 to 0.13 dB above the transistors', most where
 the rise is largest.
+
+4. Second generation, extracted core
+====================================
+
+The five-bit amplifier ran at the four crossings with its core extracted
+(capacitance only) and the coils, drivers and buffer from their netlists
+(``make crossings``, which now runs the ``bias`` bench as well), at the state
+of Change 5 of the margin record. The figures are given in the table below.
+Phase is the spread of S21's phase over the 32 codes at 2.44 GHz, M1 the
+change of its current over the codes, and headroom X less S less the
+estimate of M1's saturation voltage, least over the codes.
+
+=============  =====  =====  =====  ====  =====  =====  ====  =====  =====  =====  ======  ========  =====
+Crossing       S21    Range  Step   NF    Rise   S11    K     Phase  Tone   Power  M1      Headroom  Model
+               (dB)   (dB)   (dB)   (dB)  (dB)   (dB)         (deg)  (dB)   (mW)   (%)     (V)       (dB)
+=============  =====  =====  =====  ====  =====  =====  ====  =====  =====  =====  ======  ========  =====
+ss_rclow       17.47  9.69   0.052  3.44  1.481  -11.2  13.5  14.5   17.93  8.54   4.49    0.268     0.072
+ff_rchigh      27.19  10.65  0.081  2.05  0.512  -8.17  9.94  12.5   27.39  11.27  2.99    0.765     0.122
+ff_lowv_hot    18.60  10.11  0.055  3.29  1.388  -12.3  11.3  14.5   19.01  8.70   4.17    0.369     0.040
+ss_highv_cold  26.11  10.55  0.079  2.11  0.535  -10.1  11.2  11.4   26.39  11.12  2.94    0.671     0.128
+=============  =====  =====  =====  ====  =====  =====  ====  =====  =====  =====  ======  ========  =====
+
+Every binding row holds at every crossing, with little to spare in two
+places: S11 of -8.17 dB in ff_rchigh, at code 0 and 2.48 GHz, where the MIMs
+high pull the tank down toward the band and X swings more at code 0, and a
+noise-figure rise of 1.48 dB in ss_rclow, where the slow devices and the low
+resistors and MIMs lift the tank to 2.81 GHz and leave less gain to OUTP at the
+last code. The model agrees within 0.13 dB, and M1's current holds within
+4.5 percent. The phase rows are missed as at the five corners (11.4 to
+14.5 degrees), and the IIP3 row, which reads only the typical corner, gives no
+value at the crossings. No crossing was added to the configuration as a row.

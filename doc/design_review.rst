@@ -336,3 +336,93 @@ extracted input network. A copy of the schematic with only the 121 fF from X
 to OUTS added gave a range of 10.11 dB at ss_hot, so that coupling accounts for
 0.4 dB of the 1.5 dB, and the rest comes from the input network and the OUTP
 wiring. The rows are judged on the extracted core only.
+
+5. Round 4: the second generation
+=================================
+
+Round 4 read the plan of the second generation (five bits, phase
+compensation, drivers that switch together) against the first release as
+built. Its findings and what covers them are listed in the table below. The
+figures come from ``signoff sim signoff/vglna.toml`` on the extracted core
+(capacitance only) at the five corners, with the coils, drivers and buffer
+from their netlists, unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-20
+     - Code 15 of five bits is alpha 7.5, where the range would read about
+       7.9 dB at ss_hot.
+     - serious
+     - The rows' minimum-gain code is code 31; the locked rows say
+       "minimum-gain code".
+     - rf reads all 32 codes and prints the range and rise at code 30 beside
+       code 31. Ran: range 9.37 (ss_hot) to 10.84 dB at code 31 and 9.30 to
+       10.78 dB at code 30; rise 0.556 to 1.324 dB at code 31 and 0.559 to
+       1.328 dB at code 30.
+   * - DR-21
+     - Centring the tank on the band doubles its share of the phase spread
+       and costs range at ss_hot.
+     - serious
+     - The tank stays above the band; the spread was split into its parts
+       first.
+     - Diagnostic runs at tt (Design failures, note 12): input loop
+       14.4 deg, X pole about 22 deg, tank about 6 deg, coupling removes
+       5 deg. rf prints the spread at 2.40, 2.44 and 2.48 GHz. Ran: 7.6 deg
+       at tt and 14.5 deg at worst (ff_cold); the phase rows stay open after
+       three attempts (Changes for margin, Section 8).
+   * - DR-22
+     - Capacitance at X lets the steering noise through and takes the rise
+       to about 1.8 dB.
+     - serious
+     - Nothing is added at X; the compensation is a network on OUTS and a
+       trim per unit on the tank.
+     - Each attempt ran rf at ss_hot with the last code's noise table first.
+       The network takes 0.075 of F - 1 at code 31 and ss_hot. Ran: rise
+       at most 1.324 dB (ff_hot), and 0.93 dB at tt, so the stretch row
+       nf_rise_tt is met.
+   * - DR-23
+     - Minimum drivers slew GB4 far slower than GB0, so a carry passes
+       through code 0 (+8.6 dB).
+     - serious
+     - Each driver scaled to its line and made before broken: a falling line
+       stays near VDD until the rising lines are there, because a unit takes
+       its share only within about 0.2 V of VDD, so equal crossings at VDD/2
+       alone still pass through code 0.
+     - dynamic steps 0-31, 15-16 and 7-8 and back under a -50 dBm tone. With
+       minimum drivers the 15-to-16 step jumped 8.8 dB at tt (schematic).
+       Ran: excursion 0.88 dB (ff_hot) to 1.47 dB (ff_cold), 1.04 dB at tt,
+       settling within 39 ns; the tank trims, released at VDD - Vt before
+       their units conduct, deepen the dip on a carry. The row
+       code_step_excursion stays open (signoff/pending).
+   * - DR-24
+     - MB1's drain cannot follow X, so M1's current moves 13 percent over the
+       codes at tt.
+     - serious
+     - M1 and MB1 at L = 0.25 um with 3 um fingers, no gate-source MIM,
+       Lg 15.0 nH, Ldeg 0.12 nH; no amplifier loop.
+     - bias prints M1's current at codes 0 and 31 at every corner. Ran:
+       change 2.99 to 4.49 percent (ss_hot), 3.45 percent at tt; least
+       headroom 0.27 V (ss_hot); every crossing within 4.5 percent.
+   * - DR-25
+     - A finger between M2's two would share their OUTP strip with OUTS.
+     - minor
+     - M2's two fingers at the centre on one OUTP strip, the B0 unit beside
+       them, bits 1 to 4 mirrored about the centre, and the dummy at the X
+       end sitting on X.
+     - LVS of the redrawn core. Ran: matched, DRC zero in both decks,
+       148.5 by 119.5 um.
+   * - DR-26
+     - The fifth bit adds 0.034 dB of ideal range, not 0.3 dB.
+     - minor
+     - The plan's figure corrected; the bit buys a first step of 2.3 dB
+       instead of 3.4 dB.
+     - rf. Ran: range at code 31 exceeds that at code 30 by 0.06 to 0.08 dB
+       at every corner; the smallest step is 0.056 dB (ff_cold), against the
+       project's row of 0.011 dB.

@@ -2,6 +2,8 @@
 
 2.4 GHz variable-gain low-noise amplifier with transformer-based noise cancelling, SKY130, 1.8 V
 
+This datasheet describes the first release, signed off at commit d3caeef. The second generation (five gain bits, phase compensation, drivers that switch together) has replaced it in the project, and its figures are in the README until this datasheet is regenerated for it.
+
 ## 1. Description
 
 nascent-steer is a variable-gain low-noise amplifier for the 2.40 to 2.48 GHz receive chain of a Bluetooth LE and 802.15.4 radio. It replaces the usual LNA and VGA pair with one stage. An inductively degenerated common-source device (M1) drives a main cascode (M2) and a binary-weighted array of 15 steering cascode cells. The main cascode works into the primary of a transformer resonated by C_P, and the steering cells drive its secondary (k = 0.3), so the steered current couples back into the primary in phase instead of being dumped to the supply. A static 4-bit code sets the split alpha of the signal current between the secondary and the primary, from 0 at code 0 (maximum gain) to 15 at code 15. The gain then follows (1 + alpha k)/(1 + alpha), and the channel noise of the cascodes is partly cancelled by the same coupling, so the noise figure rises far less than with plain current steering. The technique is that of "CMOS Variable-Gain Low-Noise Amplifier Adopting Transformer-Based Noise Cancelling Technique for 5G NR FR2 Applications" (S. Kim, E. Kim, J. Kim, J. Han, IEEE Access, vol. 11, 2023), Sections II.A (gain control) and II.B (noise cancellation).
