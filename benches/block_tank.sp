@@ -46,12 +46,12 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
 
   alter IPRI ac = 1
   alter ISEC ac = 0
-  ac lin 401 1.6e9 3.6e9
+  ac lin 641 1.2e9 4.4e9
   wrdata tank_p_c{$code}.dat v(outp) v(outs)
   destroy all
   alter IPRI ac = 0
   alter ISEC ac = 1
-  ac lin 401 1.6e9 3.6e9
+  ac lin 641 1.2e9 4.4e9
   wrdata tank_s_c{$code}.dat v(outp) v(outs)
   destroy all
 end
