@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
-.PHONY: all setup layout rf tran steps pins model corners crossings mismatch-ss model-cards \
+.PHONY: all setup layout rf tran steps pins model bias dynamic corners crossings mismatch-ss model-cards \
         sweep twotone touchstone plots tables test clean
 
 all: setup layout rf tran
@@ -19,7 +19,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/vglna_core.py
 
 # ---- one bench at typical, results table printed; the benches read the drawn core ----
-rf tran steps pins model: layout
+rf tran steps pins model bias dynamic: layout
 	signoff sim $(CONFIG) $@ --corner tt
 	@cat $(SIM).$@/spec/table.md
 
