@@ -267,3 +267,29 @@ removes the input loop's share but also the extra gate voltage that the last
 codes get today, which cost 0.5 to 0.6 dB of noise-figure rise at ss_hot.
 Capacitance at X was not tried, because it lets the steering noise through
 uncancelled (the design review's DR-22).
+
+13. A carry steps through code 0 with minimum drivers, and through the trims with scaled ones
+=============================================================================================
+
+With the first release's minimum inverters on the five-bit array, the dynamic
+bench (a -50 dBm tone at 2.44 GHz, the pins switched together through 1 kohm)
+gave an envelope 8.8 dB above both codes' levels on the 15-to-16 step at tt,
+and 7.4 to 10.3 dB over the corners (schematic). GB4 carries 16 gate MIMs
+against GB0's one, so the low bits turned off some 40 ns before GB4 turned
+on, and for that time only M2 conducted: code 0. Lines that merely cross VDD/2
+together are not enough either, because a unit takes its share against M2
+only within about 0.2 V of VDD, so a rising line gains its current at the end
+of its swing and a falling line loses it at the start.
+
+Fix: each driver scaled to its line (2^k fingers) and made before broken. A
+falling line stays near VDD until the rising lines have arrived and then
+leaves slowly, so a carry passes through codes of lower gain, whose levels lie
+within about 1 dB at the top of the law. Without the tank trims this held
+every step within 0.88 dB at every corner (schematic). With them the
+excursion is 0.88 to 1.47 dB on the extracted core, worst on the 15-to-16
+carry: a trim is released once its line rises above VDD - Vt of its switch,
+0.7 to 1 V below VDD and before its unit conducts, so for a few ns of each
+carry every trim is off the tank, which moves up and deepens the dip. Driver
+retiming that shortens that interval without a fast handover near VDD, which
+rings the tank, is recorded in the margin record (Changes for margin,
+Section 10).
