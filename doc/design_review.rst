@@ -397,10 +397,11 @@ from their netlists, unless a line names another run.
        alone still pass through code 0.
      - dynamic steps 0-31, 15-16 and 7-8 and back under a -50 dBm tone. With
        minimum drivers the 15-to-16 step jumped 8.8 dB at tt (schematic).
-       Ran: excursion 0.88 dB (ff_hot) to 1.47 dB (ff_cold), 1.04 dB at tt,
-       settling within 39 ns; the tank trims, released at VDD - Vt before
+       Ran: excursion 0.54 dB (ff_hot) to 1.10 dB (ss_hot), 0.78 dB at tt,
+       settling within 82 ns; the tank trims, released at VDD - Vt before
        their units conduct, deepen the dip on a carry. The row
-       code_step_excursion stays open (signoff/pending).
+       code_step_excursion stays open after three recorded attempts
+       (signoff/pending).
    * - DR-24
      - MB1's drain cannot follow X, so M1's current moves 13 percent over the
        codes at tt.

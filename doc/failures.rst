@@ -289,7 +289,15 @@ every step within 0.88 dB at every corner (schematic). With them the
 excursion is 0.88 to 1.47 dB on the extracted core, worst on the 15-to-16
 carry: a trim is released once its line rises above VDD - Vt of its switch,
 0.7 to 1 V below VDD and before its unit conducts, so for a few ns of each
-carry every trim is off the tank, which moves up and deepens the dip. Driver
-retiming that shortens that interval without a fast handover near VDD, which
-rings the tank, is recorded in the margin record (Changes for margin,
-Section 10).
+carry every trim is off the tank, which moves up and deepens the dip. A
+falling line that drops fast past the trims' re-attach point is no cure,
+because the bit's trim node, left floating above that point, then discharges
+at once through the trims into OUTP (a 3.9 dB dip at ss_hot with ideal
+0.4 V/ns edges). The drivers were retimed twice (Changes for margin,
+Section 10): the falling lines now cross the re-attach point slowly and one
+bit after another, and a small PMOS leave pull-down takes them quickly out of
+the units' conduction near VDD. The worst excursion fell to 1.10 dB (ss_hot),
+with settling of up to 82 ns. Held with every trim off the tank and the
+code-16 units on, the level alone lies 1.0 dB below code 16 at the ss
+corners, so the row stays open; it needs trims that switch where their units
+do, a change to the core.

@@ -599,3 +599,38 @@ Every margin aim holds on the extracted core: range at least 9.37 dB, rise at
 most 1.324 dB and S11 at most -10.19 dB. With Lg at 14.7 nH the worst S11 moved
 to ss_hot (-10.40 dB) but the rise at ff_hot came to 1.339 dB, so 15.0 nH was
 kept.
+
+10. The code-step excursion: three attempts
+===========================================
+
+The dynamic bench steps the code 0 to 31, 15 to 16 and 7 to 8 and back under
+a -50 dBm tone, the pins switched together through 1 kohm with 100 ps edges,
+and the row of the configuration holds the envelope within 1 dB beyond the
+two codes' levels. The cause of the misses is in Design failures, note 13.
+All figures below come from ``signoff sim signoff/vglna.toml dynamic`` on the
+extracted core. With minimum inverters the 15-to-16 step jumped 7.4 to
+10.3 dB (schematic). Attempt 1 is the made-before-broken drivers scaled to
+their lines. Attempt 2 lengthened the first stages (L = 1.6 and 1.73 um) and
+slowed the output pull-downs (0.51 um a finger at L = 5.6 um). Attempt 3, the
+one kept, adds a PMOS leave pull-down on each line, switched by NB inverted,
+which helps a falling line out of the units' conduction near VDD and is off
+below about 1.1 V, and gives bits 0 to 3 unequal pull-downs so that the
+falling lines reach the trims' re-attach point one after another. The table
+below gives the worst excursion (dB) and the longest settling (ns) over the
+six steps at each corner.
+
+=============  ============  ============  ============  ============  ============
+Attempt        tt            ss_hot        ss_cold       ff_hot        ff_cold
+=============  ============  ============  ============  ============  ============
+1              1.04 / 25     1.20 / 39     1.30 / 32     0.88 / 22     1.47 / 18
+2              0.81 / 34     1.12 / 77     1.13 / 49     0.58 / 29     0.89 / 24
+3 (kept)       0.78 / 37     1.10 / 82     1.10 / 53     0.54 / 29     0.88 / 24
+=============  ============  ============  ============  ============  ============
+
+The tone gain and the supply current at tt moved by less than 0.002 dB and
+0.01 mA between the attempts, and the pin cases by less than 0.002 dB. The
+row stays open at the ss corners. With the gate lines driven from ideal
+sources, the level with every trim off the tank and the code-16 units on lies
+0.76 dB below code 16 at tt, 1.01 dB at ss_hot, 0.98 dB at ss_cold and 0.50
+to 0.53 dB at ff, and the envelope follows such a level within about 1 ns,
+so driver timing alone cannot bring the ss corners under 1 dB.
