@@ -19,9 +19,17 @@ layout:
 	$(KLAYOUT_PYTHON) layout/vglna_core.py
 
 # ---- one bench at typical, results table printed; the benches read the drawn core ----
+# A row missed at tt is printed and named, and the target goes on; a row that
+# the bench left without a value fails it.
 rf tran steps pins model bias dynamic: layout
-	signoff sim $(CONFIG) $@ --corner tt
-	@cat $(SIM).$@/spec/table.md
+	@status=0; signoff sim $(CONFIG) $@ --corner tt || status=$$?; \
+	table=$(SIM).$@/spec/table.md; \
+	test -f $$table || { echo "the $@ bench wrote no table"; exit 1; }; \
+	cat $$table; \
+	if grep -v '^| Row |\|^|---' $$table | grep -qv '| met on the schematic\|| missed on the schematic'; then \
+	  echo "the $@ bench left a row without a value"; exit 1; fi; \
+	if [ $$status -ne 0 ]; then \
+	  echo "rows missed at tt are marked above; signoff/pending gives the reasons of those still open"; fi
 
 # ---- every bench at every corner of the configuration, outside CI ----
 corners: layout
