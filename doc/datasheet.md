@@ -2,7 +2,7 @@
 
 2.4 GHz variable-gain low-noise amplifier with transformer-based noise cancelling, SKY130, 1.8 V
 
-This datasheet describes the first release, signed off at commit d3caeef. The second generation (five gain bits, phase compensation, drivers that switch together) has replaced it in the project, and its figures are in the README until this datasheet is regenerated for it.
+This datasheet describes the first release, signed off at commit d3caeef. The second generation (five gain bits, phase compensation, drivers that switch together) has replaced it in the project, and its figures are in the README until this datasheet is regenerated for it. The layout picture, `doc/vglna_core.png`, is shared with the README and already shows the second generation's core.
 
 ## 1. Description
 
