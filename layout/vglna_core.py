@@ -326,6 +326,7 @@ COS_SIZE   = 11.5
 TRIM_PITCH = 1.84
 TRIM_COLUMNS = {4: 4, 3: 2, 2: 1, 1: 1, 0: 1}
 SWITCH_WIDTH = 2.0
+TRIM_LEFT  = 98.9     # over the last MIM column and C_P, left of the ring
 
 # Every met3 off a MIM's own bottom plate keeps 1.34 from its capm (Magic capm.11),
 # and two bottom plates keep 1.2 beyond 0.14 around their capm (capm.2b).
@@ -549,10 +550,10 @@ def build():
     # the rows to the ring's corner, and the trims stand over it, top plates
     # joined on met4 and tied to C_P's top plate.
     row_bottom = CORE_TOP + 1.3
-    tap = tap_strip(core, 100.0, row_bottom + SWITCH_WIDTH + 0.4, ring.left - 99.8)
+    tap = tap_strip(core, TRIM_LEFT + 1.1, row_bottom + SWITCH_WIDTH + 0.4, ring.left - TRIM_LEFT - 0.9)
     rect(core, "met1", ring.left - 0.35, ring.top + 0.1, ring.left - 0.06, tap["met1"].top)
     base = tap["box"].top + 1.0
-    left = 98.9
+    left = TRIM_LEFT
     sheet_top = base + (max(2 ** bit // columns for bit, columns in TRIM_COLUMNS.items()) - 1) * TRIM_PITCH + 1.4
     gate_pads = []
     for bit in (4, 3, 2, 1, 0):
@@ -576,8 +577,9 @@ def build():
         span = (columns - 1) * TRIM_PITCH + 1.0
         middle = (drain_bar.left + drain_bar.right) / 2
         first = middle - span / 2
-        caps = [mim(core, first + column * TRIM_PITCH, base + level * TRIM_PITCH, 1.0, 1.0)
-                for column in range(columns) for level in range(rows)]
+        for column in range(columns):
+            for level in range(rows):
+                mim(core, first + column * TRIM_PITCH, base + level * TRIM_PITCH, 1.0, 1.0)
         pad = rect(core, "met2", middle - 0.5, drain_bar.bottom, middle + 0.5, drain_bar.top)
         rect(core, "met3", first - 0.2, pad.bottom, first + span + 0.2, base + (rows - 1) * TRIM_PITCH + 1.2)
         cuts(core, "via2", pad.left + 0.1, pad.bottom + 0.1, pad.right - 0.1, pad.top - 0.1, 0.2, 0.2)
@@ -596,7 +598,7 @@ def build():
     cuts(core, "via", drop.left + 0.075, gate_bar.bottom + 0.085, drop.right - 0.075, gate_bar.top - 0.085, 0.15, 0.17)
 
     # OUTP: C_P's top plate up past the rows to a met4 bar over the trims, and the label
-    top_bar = rect(core, "met4", 98.9, sheet_top - 0.6, left - gap, sheet_top)
+    top_bar = rect(core, "met4", TRIM_LEFT, sheet_top - 0.6, left - gap, sheet_top)
     rect(core, "met4", cp["top"].left + 1, cp["top"].top - 0.5, cp["top"].left + 2, top_bar.top)
     outp = rect(core, "met4", top_bar.left, top_bar.bottom, top_bar.left + 3, HEIGHT)
     label(core, "met4", "OUTP", db.DBox(outp.left, HEIGHT - 0.5, outp.right, HEIGHT))
