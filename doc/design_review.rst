@@ -375,7 +375,7 @@ from their netlists, unless a line names another run.
      - Diagnostic runs at tt (Design failures, note 12): input loop
        14.4 deg, X pole about 22 deg, tank about 6 deg, coupling removes
        5 deg. rf prints the spread at 2.40, 2.44 and 2.48 GHz. Ran: 7.6 deg
-       at tt and 14.5 deg at worst (ff_cold); the phase rows stay open after
+       at tt and 14.4 deg at worst (ff_cold); the phase rows stay open after
        three attempts (Changes for margin, Section 8).
    * - DR-22
      - Capacitance at X lets the steering noise through and takes the rise
