@@ -255,7 +255,7 @@ M1 itself added 2.3 degrees.
 Fix: the compensation of the margin record (Changes for margin, Section 8). A
 static network on OUTS turns the coupled current, whose share grows with the
 code, and each unit's gate line releases a small trim from the tank as the
-unit turns on. The spread on the extracted core is 7.6 degrees at tt and 14.5
+unit turns on. The spread on the extracted core is 7.6 degrees at tt and 14.4
 degrees at worst (ff_cold), against 5 and 10 degrees. The rows stay open after
 three recorded attempts, for these reasons. The coupled share,
 alpha k/(1 + alpha k), rises more slowly with the code than the spread does,
