@@ -102,6 +102,9 @@ XDU4_15  GB4  VSS  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * then rises with the code and returns the lead that the phase network
 * (vglna_load) takes from the top codes. The units of one bit share their
 * switched node, NT0 to NT4.
+* A trim is released once its line is above VDD - Vt of the switch, well before
+* its unit conducts near VDD, so on a carry every trim is briefly off the tank
+* and the envelope dips (the code-step excursion row).
 * 1 x 1 um MIM, about 2.6 fF: the smallest capm; 2 um switch: its on resistance
 * is small against the 25 kohm of the trim
 XCT0_00  OUTP  NT0  sky130_fd_pr__cap_mim_m3_1 w=1 l=1

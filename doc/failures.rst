@@ -301,3 +301,18 @@ with settling of up to 82 ns. Held with every trim off the tank and the
 code-16 units on, the level alone lies 1.0 dB below code 16 at the ss
 corners, so the row stays open; it needs trims that switch where their units
 do, a change to the core.
+
+14. The model bench stopped under the reversed-secondary fault
+==============================================================
+
+The faults check of the first whole run on the drawn five-bit core did not
+catch the reversed secondary through the model: at ff_cold the model bench
+exited with "the tank's -3 dB points are outside the sweep", and a crash is
+no catch. The phase network loads the tank to a Q near 4.5 (8.2 in the first
+release), and at ff the code-0 tank lies near 2.97 GHz, so with the fault its
+upper -3 dB point lay beyond the tank testbench's 3.6 GHz end.
+
+Fix: the tank testbench sweeps 1.2 to 4.4 GHz at the same 5 MHz step; the fit
+band stays 2.2 to 3.0 GHz. The model's S21 error at tt and ff_cold moved by
+less than 0.001 dB, and all four faults are caught (``signoff run
+signoff/vglna.toml --only faults``).
