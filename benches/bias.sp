@@ -1,6 +1,6 @@
-vglna bias: M1 drain current and headroom over the 32 gain codes
+vglna bias: M1 drain current, supply current and headroom over the 32 gain codes
 * ------------------------------------------------------------------------------
-* bias.sp    M1 current and headroom against the gain code
+* bias.sp    M1 current, supply current and headroom per code
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
@@ -67,7 +67,10 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   meas tran vs_code avg v(xdut.s) from=450n to=500n
   meas tran vx_code avg v(xdut.xcore.x) from=450n to=500n
   meas tran vg_code avg v(iref) from=450n to=500n
+  meas tran idd_code avg i(VDD) from=450n to=500n
   let i_code = vs_code / r_deg
+  let idd_code_ma = -1000 * idd_code
+  echo "idd_c{$code}_ma = $&idd_code_ma"
 
   * ---- overdrive from the mirror's gm ----
   * 2 I/gm of MB1 at 100 uA stands for M1's Vdsat (same current density). It

@@ -5,12 +5,18 @@ vglna rf: S-parameters, noise and stability over the 32 gain codes
 .include circuit/vglna_core.spice
 .include circuit/vglna.spice
 
+* ---- coils and reference ----
+* the values every figure assumes; the sensitivity targets set others with --at
+.param kps = 0.3  qlg = 10  qld = 10  qlp = 10  qls = 10
+.param iref_ua = 100
+
 * ---- supply and reference ----
 VDD   vdd  0  {vdd}
-IREF  vdd  iref  100u
+IREF  vdd  iref  {iref_ua*1u}
 
 * ---- device under test ----
 XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
++ kps={kps} qlg={qlg} qld={qld} qlp={qlp} qls={qls}
 
 * ---- ports ----
 * noiseless port resistors: the noise figure is taken against 4kT0Rs

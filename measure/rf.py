@@ -5,12 +5,15 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .common import (BAND_CENTRE, BAND_HIGH, BAND_LOW, CODES, LAST_CODE, MeasureError,
                      band_indices, code_name, db20, format_figures, index_at, run_cli)
 from .noise import (contribution_table, contributions_at, noise_gain, noise_figure_at,
                     read_code_noise, read_contributions)
-from .twoport import (greatest_s11_db, least_rollett_k, least_s21_db, least_step_db,
-                      peak_frequency, phase_spread_deg, read_two_port)
+from .twoport import (greatest_db, greatest_s11_db, group_delay, least_rollett_k,
+                      least_s21_db, least_step_db, peak_frequency, phase_spread_deg,
+                      read_two_port)
 from .wrdata import read_table
 
 OUTP_VECTOR = "v(xdut.outp)"
@@ -34,6 +37,16 @@ def band_s11(two_port):
 
 def band_s21(two_port):
     return two_port.s21[band_indices(two_port.frequency, what=two_port.network.name)]
+
+
+def band_part(two_port, name):
+    return getattr(two_port, name)[band_indices(two_port.frequency, what=two_port.network.name)]
+
+
+def band_group_delay(two_port):
+    """Group delay in ns over the band, taken on the whole band sweep."""
+    delay = group_delay(two_port.frequency, two_port.s21) * 1e9
+    return delay[band_indices(two_port.frequency, what=two_port.network.name)]
 
 
 def effective_k(gain_low, gain_high, m2_fingers, code=LAST_CODE):
@@ -115,6 +128,10 @@ def rf_figures(rundir, m2_fingers=2, warnings=None):
                for name, frequency in (("2p40", BAND_LOW), ("2p44", BAND_CENTRE),
                                        ("2p48", BAND_HIGH))}
     before_last = LAST_CODE - 1
+    first_db = db20(band_s21(first))
+    delays = [band_group_delay(band) for band in bands]
+    centre = index_at(first.frequency, BAND_CENTRE, first.network.name)
+    band_start = band_indices(first.frequency, what=first.network.name)[0]
 
     figures = {
         "s21_db":             least_s21_db(band_s21(first)),
@@ -144,6 +161,12 @@ def rf_figures(rundir, m2_fingers=2, warnings=None):
         "phase_spread_2p40_deg": spreads["2p40"],
         "phase_spread_2p48_deg": spreads["2p48"],
         "av_outp":            outp_gain(rundir),
+        "s21_flatness_db":    float(np.max(first_db) - np.min(first_db)),
+        "s22_db":             greatest_db([band_part(band, "s22") for band in bands]),
+        "s12_db":             greatest_db([band_part(band, "s12") for band in bands]),
+        "gd_c00_ns":          float(delays[0][centre - band_start]),
+        "gd_last_ns":         float(delays[-1][centre - band_start]),
+        "gd_ripple_ns":       float(np.max(np.concatenate(delays)) - np.min(np.concatenate(delays))),
     }
 
     tables = {}

@@ -150,6 +150,20 @@ def phase_spread_deg(s21_by_code):
     return spread
 
 
+def greatest_db(values):
+    """Greatest magnitude in dB over every point given (S22, S12)."""
+    return float(np.max(db20(_points(values))))
+
+
+def group_delay(frequency, s21):
+    """Group delay -d(phase)/d(omega) in seconds at every point of one sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 3:
+        raise MeasureError("a group delay needs at least three frequency points")
+    phase = np.unwrap(np.angle(np.asarray(s21, dtype=complex)))
+    return -np.gradient(phase, 2.0 * np.pi * frequency)
+
+
 # -----------------------------------------------------------------------------
 # Peak of the gain
 # -----------------------------------------------------------------------------

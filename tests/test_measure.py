@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError
 from measure import rf, steps, tran
 from measure.noise import SOURCE_NOISE, read_contributions
-from measure.twoport import (PortDrive, greatest_s11_db, least_rollett_k, least_s21_db,
+from measure.twoport import (PortDrive, greatest_db, greatest_s11_db, group_delay,
+                             least_rollett_k, least_s21_db,
                              least_step_db, make_two_port, peak_frequency, phase_spread_deg,
                              read_two_port)
 from measure.wrdata import read_table
@@ -138,6 +139,11 @@ def synthetic_s(code, frequency):
         s[frequency < 1e9, 0, 1] = 0.3
     s[:, 1, 1] = 0.2 * np.exp(0.5j)
     return s
+
+
+def synthetic_delay_ns(code):
+    """-d(phase)/d(omega) of synthetic_s's S21, in ns."""
+    return -1e9 * (2.0 / 1e9 + np.radians(PHASE_DEG[code]) / 2.44e9) / (2 * np.pi)
 
 
 def write_outp(folder, frequency, name="v(xdut.outp)"):
@@ -312,6 +318,24 @@ def test_phase_spread_beyond_one_turn():
         phase_spread_deg(phasors([0.0, 120.0, 240.0, 370.0]))
 
 
+def test_group_delay_of_a_pure_delay():
+    frequency = np.linspace(2.0e9, 2.9e9, 181)
+    for delay in (0.35e-9, 1.7e-9):
+        s21 = 0.5 * np.exp(-2j * np.pi * frequency * delay)
+        assert group_delay(frequency, s21) == pytest.approx(delay, rel=1e-9)
+    assert group_delay(frequency, np.exp(2j * np.pi * frequency * 1e-9)) == pytest.approx(-1e-9)
+    with pytest.raises(MeasureError):
+        group_delay(frequency[:2], np.ones(2))
+
+
+def test_greatest_db_either_order():
+    low, high = np.full(5, 0.01), np.full(5, 0.1)
+    assert greatest_db([low, high]) == pytest.approx(-20.0)
+    assert greatest_db([high, low]) == pytest.approx(-20.0)
+    with pytest.raises(MeasureError):
+        greatest_db([])
+
+
 def test_peak_frequency():
     frequency = np.linspace(2.40e9, 2.48e9, 17)
     gain = 12.0 - CURVATURE_DB * (frequency - 2.4437e9) ** 2
@@ -368,6 +392,12 @@ def test_rf_cli(rf_copy):
         "phase_spread_2p40_deg": spread * 2.40 / 2.44,
         "phase_spread_2p48_deg": spread * 2.48 / 2.44,
         "av_outp":            AV_OUTP,
+        "s21_flatness_db":    band_gain_db(0, 2.450e9) - band_gain_db(0, 2.40e9),
+        "s22_db":             20 * np.log10(0.2),
+        "s12_db":             20 * np.log10(S12 * 1.31),
+        "gd_c00_ns":          synthetic_delay_ns(0),
+        "gd_last_ns":         synthetic_delay_ns(LAST),
+        "gd_ripple_ns":       synthetic_delay_ns(0) - synthetic_delay_ns(LAST // 2 + 1),
     }
     assert list(figures) == list(expected)
     for name, value in expected.items():

@@ -8,7 +8,9 @@ import skrf
 from measure.common import MeasureError
 from measure.sweep import sweep_rows
 from measure.tables import CORNERS, characteristics, read_values, splice
+from measure.rf import gain_db_at
 from measure.touchstone import write_touchstone
+from measure.twoport import read_two_port
 from test_measure import write_two_port, write_wrdata
 
 LIMITS = {"s21": {"min": 9.0, "unit": "dB"}, "gain_range": {"min": 8.0, "unit": "dB"},
@@ -75,22 +77,58 @@ def test_splice_replaces_between_markers_and_refuses_a_missing_pair(tmp_path):
 # Touchstone
 # -----------------------------------------------------------------------------
 
+WIDE_POINTS = np.logspace(8, 10, 11)
+BAND_POINTS = np.linspace(2.0e9, 2.9e9, 181)
+
+
+def touchstone_s(code, frequency, wide):
+    """Wide points carry a wrong S21 inside the band, which the band sweep must replace."""
+    s = np.zeros((frequency.size, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 1] = 0.2 - 0.1j, 0.1
+    s[:, 1, 0] = (10.0 - code * 0.25) * np.exp(-2j * np.pi * frequency * 0.6e-9)
+    s[:, 0, 1] = 0.01j
+    if wide:
+        s[(frequency > 2.0e9) & (frequency < 2.9e9), 1, 0] = 1.0
+    return s
+
+
+def write_touchstone_run(folder, codes=range(32)):
+    for code in codes:
+        write_two_port(folder, "wide", code, WIDE_POINTS, touchstone_s(code, WIDE_POINTS, True))
+        write_two_port(folder, "band", code, BAND_POINTS, touchstone_s(code, BAND_POINTS, False))
+
+
 def test_touchstone_round_trip(tmp_path):
-    frequency = np.logspace(8, 10, 11)
-    for code in range(32):
-        s = np.zeros((frequency.size, 2, 2), dtype=complex)
-        s[:, 0, 0], s[:, 1, 1] = 0.2 - 0.1j, 0.1
-        s[:, 1, 0], s[:, 0, 1] = 10.0 - code * 0.25, 0.01j
-        write_two_port(tmp_path, "wide", code, frequency, s)
+    write_touchstone_run(tmp_path)
     written = write_touchstone(tmp_path, tmp_path / "s2p")
     assert len(written) == 32
-    network = skrf.Network(str(written[31]))
-    assert network.s[3, 1, 0] == pytest.approx(2.25, rel=1e-6)
-    assert network.s[3, 0, 1] == pytest.approx(0.01j, rel=1e-6)
+    for code in (0, 31):
+        network = skrf.Network(str(written[code]))
+        inside = (network.f >= 2.40e9) & (network.f <= 2.48e9)
+        assert np.count_nonzero(inside) == 17
+        assert np.all(np.diff(network.f) > 0)
+        assert network.f[0] == pytest.approx(1e8) and network.f[-1] == pytest.approx(1e10)
+
+        # S21 at 2.44 GHz as the rf bench reads it
+        bench = gain_db_at(read_two_port(tmp_path, "band", code), 2.44e9)
+        at = int(np.argmin(np.abs(network.f - 2.44e9)))
+        assert abs(20 * np.log10(abs(network.s[at, 1, 0])) - bench) < 0.05
+        assert network.s[0, 0, 1] == pytest.approx(0.01j, rel=1e-6)
 
 
 def test_touchstone_missing_code_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing file"):
+        write_touchstone(tmp_path, tmp_path / "s2p")
+    write_touchstone_run(tmp_path, codes=range(31))
+    with pytest.raises(MeasureError, match="missing file"):
+        write_touchstone(tmp_path, tmp_path / "s2p")
+
+
+def test_touchstone_refuses_a_narrow_band_sweep(tmp_path):
+    write_touchstone_run(tmp_path)
+    narrow = np.linspace(2.42e9, 2.46e9, 9)
+    write_two_port(tmp_path, "band", 5, narrow, touchstone_s(5, narrow, False))
+    with pytest.raises(MeasureError, match="does not span"):
         write_touchstone(tmp_path, tmp_path / "s2p")
 
 
