@@ -7,7 +7,7 @@ CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
 .PHONY: all setup layout rf tran steps pins model bias dynamic corners crossings mismatch-ss model-cards \
-        sweep twotone touchstone plots tables test clean
+        sweep twotone touchstone coil-q iref-modes plots tables test clean
 
 all: setup layout rf tran
 
@@ -83,10 +83,40 @@ touchstone: layout
 	signoff sim $(CONFIG) rf --corner tt
 	$(PYTHON) -m measure.touchstone $(SIM).rf/spec/rf/tt build/touchstone
 
+# ---- sensitivity to the coils' Q and the reference current, outside CI ----
+# signoff sim empties a bench's folder on every call, so each sweep's logs are
+# kept under build/sensitivity; a run that wrote no figures fails the record.
+SENS := build/sensitivity
+
+define keep_logs
+	for run in $(SIM).$(1)/spec/$(1)/tt*; do \
+	  mkdir -p $(2)/$$(basename $$run); cp $$run/*.log $(2)/$$(basename $$run)/; done
+endef
+
+coil-q: layout
+	rm -rf $(SENS)/coils
+	-signoff sim $(CONFIG) rf --corner tt
+	$(call keep_logs,rf,$(SENS)/coils/plain)
+	for q in qlg qld qlp qls; do \
+	  signoff sim $(CONFIG) rf --corner tt --at $$q=7,15; \
+	  $(call keep_logs,rf,$(SENS)/coils/$$q); done
+	$(PYTHON) -m measure.sensitivity coils doc/coil_q_tt.csv plain=$(SENS)/coils/plain \
+	  qlg=$(SENS)/coils/qlg qld=$(SENS)/coils/qld qlp=$(SENS)/coils/qlp qls=$(SENS)/coils/qls
+	cat doc/coil_q_tt.csv
+
+iref-modes: layout
+	rm -rf $(SENS)/iref
+	-signoff sim $(CONFIG) rf --corner tt --at iref_ua=50,100,150
+	$(call keep_logs,rf,$(SENS)/iref/rf)
+	-signoff sim $(CONFIG) tran --corner tt --at iref_ua=50,100,150
+	$(call keep_logs,tran,$(SENS)/iref/tran)
+	$(PYTHON) -m measure.sensitivity reference doc/iref_tt.csv $(SENS)/iref/rf $(SENS)/iref/tran
+	cat doc/iref_tt.csv
+
 # ---- the datasheet's plots from a whole sign-off run and the sweep ----
 plots: sweep
 	$(PYTHON) -m measure.plots --rf build/signoff/vglna/spec/rf --sweep build/model/sweep.csv \
-	  --gds build/gds/vglna_core.gds --out doc
+	  --gds build/gds --out doc
 
 # ---- the datasheet's tables from a whole sign-off run ----
 tables:

@@ -9,8 +9,10 @@ vglna tran: power-up, -50 dBm tone at code 0, gain and supply power
 .include circuit/vglna.spice
 
 * ---- supply ramped from zero, and reference ----
+* iref_ua is set to other values only by the reference-mode target
+.param iref_ua = 100
 VDD   vdd  0  pwl(0 0 20n {vdd})
-IREF  vdd  iref  100u
+IREF  vdd  iref  {iref_ua*1u}
 
 * ---- device under test ----
 XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna

@@ -26,7 +26,8 @@ from .rf import measure_code
 
 PROGRAM = "measure.plots"
 
-PLOTS = ("s21_codes", "nf_codes", "s11_k", "nf_gain", "vglna_core")
+LAYOUTS = ("vglna_core", "vglna_buffer", "vglna_gates")
+PLOTS = ("s21_codes", "nf_codes", "s11_k", "nf_gain") + LAYOUTS + ("vglna_core_row",)
 TYPICAL = "tt"
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
@@ -75,6 +76,8 @@ DRAWN_LAYERS = [
     ("met4", (71, 20), "#17becf"),
 ]
 OUTLINE_LAYER = (235, 4)
+ROW_LAYER     = (125, 44)   # lvtn, which only the cascode row carries
+ROW_MARGIN_UM = 3.0
 LABEL_LAYERS  = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 LAYER_ALPHA   = 0.35
 
@@ -272,6 +275,7 @@ class CoreLayout:
     outline: tuple
     layers: dict
     ports: list
+    row: tuple = None
 
 
 def polygon_path(polygons):
@@ -337,7 +341,14 @@ def read_core_layout(path):
                 ports.append((text.string, text.x, text.y, side))
     if not ports:
         raise MeasureError(f"{path}: no port labels on the outline of {top.name}")
-    return CoreLayout(top.name, bounds, layers, ports)
+
+    row = region(ROW_LAYER)
+    row_box = None
+    if not row.is_empty():
+        box = row.bbox().to_dtype(layout.dbu)
+        row_box = (box.left - ROW_MARGIN_UM, box.bottom - ROW_MARGIN_UM,
+                   box.right + ROW_MARGIN_UM, box.top + ROW_MARGIN_UM)
+    return CoreLayout(top.name, bounds, layers, ports, row_box)
 
 
 def edge_side(bounds, x, y):
@@ -386,18 +397,39 @@ def shade_band(axes):
     axes.axvspan(BAND_LOW / 1e9, BAND_HIGH / 1e9, color=BAND_SHADE, zorder=0, lw=0)
 
 
+def labelled_codes(codes):
+    """Every fourth code and the last one, which are named on the curves."""
+    codes = list(codes)
+    return [code for code in codes if code % 4 == 0 or code == codes[-1]]
+
+
+LABEL_SPACING_DB = 0.6
+
+
 def draw_s21_codes(curves, folder):
     figure, axes = new_figure()
     shade_band(axes)
-    colours = plt.get_cmap("viridis")(np.linspace(0.0, 0.92, len(curves.s21_db)))
-    for colour, (code, s21_db) in zip(colours, curves.s21_db.items()):
-        axes.plot(curves.band_ghz, s21_db, color=colour, label=f"{code}")
+    codes = list(curves.s21_db)
+    colour_map = plt.get_cmap("viridis")
+    norm = matplotlib.colors.Normalize(vmin=codes[0], vmax=codes[-1] / 0.92)
+    named = labelled_codes(codes)
+    last_label = None
+    for code, s21_db in curves.s21_db.items():
+        colour = colour_map(norm(code))
+        axes.plot(curves.band_ghz, s21_db, color=colour, lw=1.3 if code in named else 0.6)
+        # named at the right edge where the curves leave room for the text
+        if code in named and (last_label is None or last_label - s21_db[-1] >= LABEL_SPACING_DB):
+            axes.annotate(f"{code}", (curves.band_ghz[-1], s21_db[-1]), xytext=(3, 0),
+                          textcoords="offset points", va="center", fontsize=7, color=colour)
+            last_label = s21_db[-1]
+    bar = figure.colorbar(matplotlib.cm.ScalarMappable(norm=norm, cmap=colour_map), ax=axes,
+                          pad=0.06, fraction=0.05, boundaries=np.arange(-0.5, codes[-1] + 1.5))
+    bar.set_ticks(named)
+    bar.set_label("gain code")
     axes.set_xlim(curves.band_ghz[0], curves.band_ghz[-1])
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("|S21| (dB)")
-    axes.set_title(f"Gain over frequency for every gain code, {curves.corner}")
-    axes.legend(title="code", loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=7,
-                title_fontsize=8, handlelength=1.5, labelspacing=0.25)
+    axes.set_title(f"Gain of every code, {curves.corner} (band shaded)")
     return save(figure, folder, "s21_codes")
 
 
@@ -421,30 +453,42 @@ def draw_nf_codes(nf_by_corner, folder):
     return save(figure, folder, "nf_codes")
 
 
+S11_LIMIT_DB = -8.0
+K_AXIS_TOP = 30.0
+
+
 def draw_s11_k(curves, folder):
     figure, (match, stability) = new_figure(columns=2)
     shade_band(match)
+    s11 = np.array(list(curves.s11_db.values()))
+    match.fill_between(curves.band_ghz, s11.min(axis=0), s11.max(axis=0), color="tab:grey",
+                       alpha=0.35, lw=0, label=f"codes 0 to {LAST_CODE}")
+    least_k = np.array(list(curves.rollett_k.values())).min(axis=0)
+    stability.plot(curves.wide_ghz, least_k, color="black", lw=1.6,
+                   label=f"least over codes 0 to {LAST_CODE}")
     for code in (0, LAST_CODE):
         match.plot(curves.band_ghz, curves.s11_db[code], color=CODE_COLOURS[code],
                    label=f"code {code}")
         stability.plot(curves.wide_ghz, curves.rollett_k[code], color=CODE_COLOURS[code],
-                       label=f"code {code}")
+                       lw=0.8, label=f"code {code}")
+    match.axhline(S11_LIMIT_DB, color="tab:red", ls=":", lw=1.0, label="limit")
     match.set_xlim(curves.band_ghz[0], curves.band_ghz[-1])
     match.set_xlabel("Frequency (GHz)")
     match.set_ylabel("|S11| (dB)")
     match.legend(loc="lower right")
+    stability.axhline(1.0, color="tab:red", ls=":", lw=1.0, label="K = 1")
     stability.set_xscale("log")
-    stability.set_yscale("log")
     stability.set_xlim(curves.wide_ghz[0], curves.wide_ghz[-1])
+    stability.set_ylim(0.0, max(K_AXIS_TOP, 1.2 * float(least_k.min())))
     stability.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     stability.set_xlabel("Frequency (GHz)")
     stability.set_ylabel("Rollett K")
     stability.legend(loc="upper right")
-    figure.suptitle(f"Input match and stability, codes 0 and {LAST_CODE}, {curves.corner}", fontsize=10)
+    figure.suptitle(f"Input match and stability over every code, {curves.corner}", fontsize=10)
     return save(figure, folder, "s11_k")
 
 
-def draw_nf_gain(curves, folder):
+def draw_nf_gain(curves, folder, transistors=None):
     figure, axes = new_figure()
     plain = [k for k in curves if not any(abs(k - value) <= VALUE_TOLERANCE
                                           for value in EMPHASISED_K)]
@@ -453,36 +497,85 @@ def draw_nf_gain(curves, folder):
     for k, (gain_db, nf_db) in curves.items():
         key = next((value for value in EMPHASISED_K if abs(k - value) <= VALUE_TOLERANCE), None)
         if key is None:
-            axes.plot(gain_db, nf_db, color=greys[plain.index(k)], lw=0.9, marker=".",
-                      markersize=3, label=f"k = {k:g}", zorder=2)
+            colour = greys[plain.index(k)]
+            axes.plot(gain_db, nf_db, color=colour, lw=0.9, zorder=2)
         else:
             colour, style = emphasis[key]
-            axes.plot(gain_db, nf_db, color=colour, ls=style, lw=2.2, marker="o", markersize=3.5,
-                      label=f"k = {k:g}", zorder=3)
-    axes.set_xlabel("|S21| (dB)")
+            axes.plot(gain_db, nf_db, color=colour, ls=style, lw=2.0, zorder=3)
+        # each model curve named at its minimum-gain end
+        axes.annotate(f"k = {k:g}", (gain_db[-1], nf_db[-1]), xytext=(-4, 0),
+                      textcoords="offset points", ha="right", va="center", fontsize=7,
+                      color=colour)
+    if transistors is not None:
+        gain_db, nf_db = transistors
+        axes.plot(gain_db, nf_db, ls="none", marker="o", markersize=4, markerfacecolor="white",
+                  markeredgecolor="tab:red", zorder=4,
+                  label=f"transistors, k = 0.3 (extracted core, {TYPICAL})")
+    axes.plot([], [], color="tab:blue", lw=2.0, label="model, one curve a k")
+    axes.set_xlabel("|S21| at 2.44 GHz (dB)")
     axes.set_ylabel("Noise figure (dB)")
-    axes.set_title(f"Model noise figure against gain at {BAND_CENTRE / 1e9:.2f} GHz, codes 0 to {LAST_CODE}")
-    axes.legend(loc="best", ncol=2 if len(curves) > 6 else 1)
+    axes.set_title(f"Noise figure against gain, codes 0 to {LAST_CODE}: model curves "
+                   f"and transistor points")
+    axes.legend(loc="upper right")
     return save(figure, folder, "nf_gain")
 
 
-def draw_core_layout(core, folder):
+def transistor_points(rf_folder):
+    """Gain and noise figure at 2.44 GHz of every code, typical corner."""
+    folder = Path(rf_folder) / TYPICAL
+    gains, noise = [], []
+    for code in CODES:
+        measured = measure_code(folder, code)
+        band = measured["band"]
+        gains.append(float(db20(band.s21[np.argmin(np.abs(band.frequency - BAND_CENTRE))])))
+        noise.append(measured["nf_db"])
+    return (finite(gains, f"{folder}: gain"), finite(noise, f"{folder}: noise figure"))
+
+
+def draw_layout(core, folder, name, window=None):
+    """The drawn layers of one block, or of a window of it without the port labels."""
     figure, axes = new_figure()
-    left, bottom, right, top = core.outline
+    left, bottom, right, top = window or core.outline
 
     handles = []
-    for name, _, colour in DRAWN_LAYERS:
-        if name not in core.layers:
+    for layer, _, colour in DRAWN_LAYERS:
+        if layer not in core.layers:
             continue
-        axes.add_patch(PathPatch(core.layers[name], facecolor=colour, edgecolor=colour,
+        axes.add_patch(PathPatch(core.layers[layer], facecolor=colour, edgecolor=colour,
                                  alpha=LAYER_ALPHA, lw=0.2))
         handles.append(Patch(facecolor=colour, edgecolor=colour, alpha=LAYER_ALPHA + 0.15,
-                             label=name))
-    axes.add_patch(plt.Rectangle((left, bottom), right - left, top - bottom, fill=False,
-                                 edgecolor="black", lw=0.8))
-    handles.append(Line2D([], [], color="black", lw=0.8, label="outline"))
+                             label=layer))
+    if window is None:
+        axes.add_patch(plt.Rectangle((left, bottom), right - left, top - bottom, fill=False,
+                                     edgecolor="black", lw=0.8))
+        handles.append(Line2D([], [], color="black", lw=0.8, label="outline"))
+        draw_port_labels(axes, core)
 
-    # Port labels outside the outline
+    # Scale bar
+    span = right - left
+    bar = scale_length(span)
+    bar_y = bottom - 0.06 * span
+    axes.plot([left, left + bar], [bar_y, bar_y], color="black", lw=2.0, solid_capstyle="butt")
+    axes.text(left + bar / 2, bar_y - 0.008 * span, f"{bar:g} um", ha="center", va="top",
+              fontsize=8)
+
+    margin = 0.1 * span
+    axes.set_xlim(left - margin, right + margin)
+    axes.set_ylim(bar_y - 0.05 * span, top + 0.06 * span)
+    axes.set_aspect("equal")
+    axes.axis("off")
+    axes.legend(handles=handles, loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=8)
+    if window is None:
+        axes.set_title(f"{core.name} layout, {right - left:.0f} x {top - bottom:.0f} um")
+    else:
+        axes.set_title(f"{core.name}: cascode row, {right - left:.0f} x {top - bottom:.0f} um "
+                       f"window")
+    return save(figure, folder, name)
+
+
+def draw_port_labels(axes, core):
+    """Port labels outside the outline, grouped along each edge."""
+    left, bottom, right, top = core.outline
     gap = 1.5
     for side, run in label_groups(core.ports):
         xs = [port[1] for port in run]
@@ -498,21 +591,6 @@ def draw_core_layout(core, folder):
             y = bottom - gap if side == "bottom" else top + gap
             axes.text(float(np.mean(xs)), y, text, ha="center",
                       va="top" if side == "bottom" else "bottom", fontsize=7)
-
-    # Scale bar
-    bar = scale_length(right - left)
-    bar_y = bottom - 9.0
-    axes.plot([left, left + bar], [bar_y, bar_y], color="black", lw=2.0, solid_capstyle="butt")
-    axes.text(left + bar / 2, bar_y - 1.2, f"{bar:g} um", ha="center", va="top", fontsize=8)
-
-    margin = 0.1 * (right - left)
-    axes.set_xlim(left - margin, right + margin)
-    axes.set_ylim(bar_y - 7.0, top + 0.06 * (right - left))
-    axes.set_aspect("equal")
-    axes.axis("off")
-    axes.legend(handles=handles, loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=8)
-    axes.set_title(f"{core.name} layout, {right - left:.0f} x {top - bottom:.0f} um")
-    return save(figure, folder, "vglna_core")
 
 
 def scale_length(span):
@@ -539,8 +617,13 @@ def collect(arguments, wanted):
         data["typical"] = typical_curves(arguments.rf)
     if "nf_gain" in wanted:
         data["nf_gain"] = sweep_curves(arguments.sweep)
-    if "vglna_core" in wanted:
-        data["vglna_core"] = read_core_layout(arguments.gds)
+        data["nf_gain_points"] = transistor_points(arguments.rf)
+    for name in LAYOUTS:
+        if name in wanted or (name == "vglna_core" and "vglna_core_row" in wanted):
+            data[name] = read_core_layout(Path(arguments.gds) / f"{name}.gds")
+    if "vglna_core_row" in wanted and data["vglna_core"].row is None:
+        raise MeasureError(f"{arguments.gds}/vglna_core.gds: no cascode row "
+                           f"({ROW_LAYER[0]}/{ROW_LAYER[1]}) to zoom on")
     return data
 
 
@@ -555,9 +638,12 @@ def draw(data, wanted, folder):
         if "s11_k" in wanted:
             draw_s11_k(data["typical"], folder)
         if "nf_gain" in wanted:
-            draw_nf_gain(data["nf_gain"], folder)
-        if "vglna_core" in wanted:
-            draw_core_layout(data["vglna_core"], folder)
+            draw_nf_gain(data["nf_gain"], folder, data.get("nf_gain_points"))
+        for name in LAYOUTS:
+            if name in wanted:
+                draw_layout(data[name], folder, name)
+        if "vglna_core_row" in wanted:
+            draw_layout(data["vglna_core"], folder, "vglna_core_row", data["vglna_core"].row)
 
 
 def main(argv=None):
@@ -566,8 +652,8 @@ def main(argv=None):
                         help="folder holding the rf bench's corner folders")
     parser.add_argument("--sweep", type=Path, default=Path("build/model/sweep.csv"),
                         help="model sweep CSV (k,alpha,code,gain_db,nf_db)")
-    parser.add_argument("--gds", type=Path, default=Path("build/gds/vglna_core.gds"),
-                        help="GDS of the drawn core")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"),
+                        help="folder of the drawn blocks' GDS files (NAME.gds)")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="output folder")
     parser.add_argument("--corners", help="corners for nf_codes, comma-separated "
                                           "(default every corner folder present)")

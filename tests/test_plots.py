@@ -17,7 +17,14 @@ SWEEP = CASES / "nf_gain_sweep.csv"
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
-from measure.plots import find_corners, read_core_layout, read_sweep, sweep_curves
+from measure.plots import (find_corners, labelled_codes, read_core_layout, read_sweep,
+                           sweep_curves, transistor_points)
+from test_measure import CENTRE_GAIN_DB, write_rf_run
+
+
+def mkdir(folder):
+    folder.mkdir(parents=True)
+    return folder
 
 
 def run_plots(*arguments):
@@ -112,12 +119,32 @@ def test_missing_sweep_fails_before_drawing(tmp_path):
 
 
 def test_nf_gain_drawn(tmp_path):
-    result = run_plots("--sweep", SWEEP, "--only", "nf_gain", "--out", tmp_path)
+    write_rf_run(mkdir(tmp_path / "rf" / "tt"))
+    result = run_plots("--sweep", SWEEP, "--rf", tmp_path / "rf", "--only", "nf_gain",
+                       "--out", tmp_path)
     assert result.returncode == 0, result.stderr
     png = (tmp_path / "nf_gain.png").read_bytes()
     assert png[:8] == b"\x89PNG\r\n\x1a\n"
     width, height = int.from_bytes(png[16:20], "big"), int.from_bytes(png[20:24], "big")
     assert (width, height) == (640, 420)
+
+
+def test_nf_gain_needs_the_transistor_run(tmp_path):
+    result = run_plots("--sweep", SWEEP, "--rf", tmp_path / "rf", "--only", "nf_gain",
+                       "--out", tmp_path / "out")
+    assert_failed_cleanly(result, "tt")
+    assert not (tmp_path / "out").exists()
+
+
+def test_transistor_points_follow_the_codes(tmp_path):
+    write_rf_run(mkdir(tmp_path / "tt"))
+    gain_db, nf_db = transistor_points(tmp_path)
+    assert gain_db == pytest.approx(CENTRE_GAIN_DB, abs=1e-6)
+    assert nf_db[0] == pytest.approx(2.5, abs=1e-6) and nf_db[31] == pytest.approx(3.4, abs=1e-6)
+
+
+def test_labelled_codes():
+    assert labelled_codes(range(32)) == [0, 4, 8, 12, 16, 20, 24, 28, 31]
 
 
 def test_corners_in_order(tmp_path):
@@ -148,3 +175,18 @@ def test_core_layout_keeps_edge_labels(tmp_path):
     assert list(core.layers) == ["met1"]
     assert sorted((name, side) for name, _, _, side in core.ports) == [("IN", "left"),
                                                                        ("OUT", "top")]
+    assert core.row is None
+
+
+def test_core_layout_finds_the_cascode_row(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("core")
+    cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, 100, 80))
+    cell.shapes(layout.layer(68, 20)).insert(db.DBox(1, 1, 99, 79))
+    cell.shapes(layout.layer(68, 5)).insert(db.DText("IN", 0.25, 5))
+    cell.shapes(layout.layer(125, 44)).insert(db.DBox(20, 40, 60, 50))
+    cell.shapes(layout.layer(125, 44)).insert(db.DBox(62, 40, 80, 50))
+    path = tmp_path / "core.gds"
+    layout.write(str(path))
+    assert read_core_layout(path).row == pytest.approx((17, 37, 83, 53))
