@@ -151,7 +151,98 @@ def model_table(model_figures):
                  "Range, amplifier / model (dB)", "NF rise, amplifier / model (dB)"], rows)
 
 
-def tables(spec, limit_files):
+def pick(figures, name, where):
+    if name not in figures:
+        raise MeasureError(f"{where}: no figure {name}")
+    return figures[name]
+
+
+def headline_table(rf_figures):
+    rows = []
+    for corner in CORNERS:
+        f = {name: pick(rf_figures[corner], name, f"rf at {corner}") for name in (
+            "s21_2p44_db", "s21_db", "s21_flatness_db", "s22_db", "s12_db", "gd_c00_ns",
+            "gd_last_ns", "gd_ripple_ns")}
+        rows.append([corner, f"{f['s21_2p44_db']:.2f}", f"{f['s21_db']:.2f}",
+                     f"{f['s21_flatness_db']:.2f}", f"{f['s22_db']:.1f}", f"{-f['s12_db']:.1f}",
+                     f"{f['gd_c00_ns']:.3f} / {f['gd_last_ns']:.3f}", f"{f['gd_ripple_ns']:.3f}"])
+    return grid(["Corner", "S21 at 2.44 GHz, code 0 (dB)", "Least S21 in band, code 0 (dB)",
+                 "Flatness, code 0 (dB)", "S22, greatest (dB)", "Isolation, least (dB)",
+                 f"Group delay, code 0 / {LAST_CODE} (ns)", "Group-delay spread (ns)"], rows)
+
+
+def supply_table(bias_figures):
+    currents = {corner: [pick(bias_figures[corner], f"idd_c{code:02d}_ma", f"bias at {corner}")
+                         for code in CODES] for corner in CORNERS}
+    rows = [[f"{code:2d}"] + [f"{currents[corner][code]:.3f}" for corner in CORNERS]
+            for code in CODES]
+    return grid(["Code"] + [f"{corner} (mA)" for corner in CORNERS], rows)
+
+
+def dynamic_table(dynamic_figures):
+    rows = []
+    for corner in CORNERS:
+        f = {name: pick(dynamic_figures[corner], name, f"dynamic at {corner}")
+             for name in ("excursion_db", "settling_ns", "skew_ns")}
+        rows.append([corner, f"{f['excursion_db']:.2f}", f"{f['settling_ns']:.0f}",
+                     f"{f['skew_ns']:.1f}"])
+    return grid(["Corner", "Envelope excursion, worst step (dB)", "Settling to 0.1 dB (ns)",
+                 "Gate-line skew at VDD - 0.1 V (ns)"], rows)
+
+
+# -----------------------------------------------------------------------------
+# Committed records
+# -----------------------------------------------------------------------------
+
+def read_record(path, columns):
+    """Rows of a generated CSV record, after its # header, as dicts of numbers or text."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    body = [line for line in lines if not line.startswith("#")]
+    if not body or body[0].split(",") != list(columns):
+        raise MeasureError(f"{path}: column line is not {','.join(columns)}")
+    rows = []
+    for line in body[1:]:
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        row = {}
+        for name, field in zip(columns, fields):
+            try:
+                row[name] = float(field)
+            except ValueError:
+                row[name] = field
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+COIL_COLUMNS = ("coil", "q", "s21_2p44_db", "s21_db", "range_db", "nf_db", "nf_rise_db", "s11_db")
+REFERENCE_COLUMNS = ("iref_ua", "s21_2p44_db", "range_db", "nf_db", "nf_rise_db", "s11_db",
+                     "power_mw", "iip3_dbm")
+
+
+def coil_table(path):
+    rows = [[row["coil"], f"{row['q']:g}", f"{row['s21_2p44_db']:.2f}", f"{row['range_db']:.2f}",
+             f"{row['nf_db']:.2f}", f"{row['nf_rise_db']:.2f}", f"{row['s11_db']:.1f}"]
+            for row in read_record(path, COIL_COLUMNS)]
+    return grid(["Coil", "Q", "S21 at 2.44 GHz (dB)", "Range (dB)", "NF (dB)", "NF rise (dB)",
+                 "S11, greatest (dB)"], rows)
+
+
+def reference_table(path):
+    rows = []
+    for row in read_record(path, REFERENCE_COLUMNS):
+        iip3 = row["iip3_dbm"]
+        rows.append([f"{row['iref_ua']:g}", f"{row['s21_2p44_db']:.2f}", f"{row['range_db']:.2f}",
+                     f"{row['nf_db']:.2f}", f"{row['nf_rise_db']:.2f}", f"{row['s11_db']:.1f}",
+                     f"{row['power_mw']:.2f}",
+                     "not run" if isinstance(iip3, str) or iip3 != iip3 else f"{iip3:.1f}"])
+    return grid(["IREF (uA)", "S21 at 2.44 GHz (dB)", "Range (dB)", "NF (dB)", "NF rise (dB)",
+                 "S11, greatest (dB)", "Power (mW)", "IIP3 at OUTP (dBm)"], rows)
+
+
+def tables(spec, limit_files, records=Path("doc")):
     spec = Path(spec)
     values = read_values(spec / "values.csv")
     limits = read_limits(limit_files)
@@ -159,11 +250,20 @@ def tables(spec, limit_files):
     rf_figures = {corner: read_figures(folder / "post.log") for corner, folder in rf_folders.items()}
     model_figures = {corner: read_figures(folder / "command.log")
                      for corner, folder in corner_folders(spec, "model").items()}
+    bias_figures = {corner: read_figures(folder / "run.log")
+                    for corner, folder in corner_folders(spec, "bias").items()}
+    dynamic_figures = {corner: read_figures(folder / "post.log")
+                       for corner, folder in corner_folders(spec, "dynamic").items()}
     blocks = {
         "characteristics": characteristics(values, limits),
+        "headline": headline_table(rf_figures),
         "steps": step_table(rf_folders),
         "band": band_table(rf_figures),
+        "supply": supply_table(bias_figures),
+        "dynamic": dynamic_table(dynamic_figures),
         "model": model_table(model_figures),
+        "coils": coil_table(Path(records) / "coil_q_tt.csv"),
+        "reference": reference_table(Path(records) / "iref_tt.csv"),
     }
     return blocks
 

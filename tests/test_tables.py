@@ -7,7 +7,9 @@ import skrf
 
 from measure.common import MeasureError
 from measure.sweep import sweep_rows
-from measure.tables import CORNERS, characteristics, read_values, splice
+from measure.tables import (COIL_COLUMNS, CORNERS, REFERENCE_COLUMNS, characteristics,
+                            coil_table, headline_table, read_record, read_values,
+                            reference_table, splice, supply_table)
 from measure.rf import gain_db_at
 from measure.touchstone import write_touchstone
 from measure.twoport import read_two_port
@@ -154,3 +156,55 @@ def test_sweep_rows_give_gain_and_noise_figure(tmp_path):
     assert (k, alpha, code) == (0.1, 1.0, 1)
     assert gain_db == pytest.approx(20 * np.log10(5.0))
     assert nf_db == pytest.approx(10 * np.log10(2.0), abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Records and per-corner tables
+# -----------------------------------------------------------------------------
+
+def test_read_record_and_coil_table(tmp_path):
+    path = tmp_path / "coil.csv"
+    path.write_text("# title\n# generated\n" + ",".join(COIL_COLUMNS) + "\n"
+                    "Lg,7,21.6661,21.2,10.4561,3.315,1.01148,-12.4195\n")
+    rows = read_record(path, COIL_COLUMNS)
+    assert rows == [{"coil": "Lg", "q": 7.0, "s21_2p44_db": 21.6661, "s21_db": 21.2,
+                     "range_db": 10.4561, "nf_db": 3.315, "nf_rise_db": 1.01148,
+                     "s11_db": -12.4195}]
+    assert coil_table(path)[2] == "| Lg | 7 | 21.67 | 10.46 | 3.31 | 1.01 | -12.4 |"
+
+
+@pytest.mark.parametrize("body, words", [
+    ("coil,q\nLg,7\n", "column line"),
+    (",".join(COIL_COLUMNS) + "\nLg,7,1\n", "unreadable line"),
+    (",".join(COIL_COLUMNS) + "\n", "no rows"),
+])
+def test_read_record_refuses(tmp_path, body, words):
+    path = tmp_path / "record.csv"
+    path.write_text(body)
+    with pytest.raises(MeasureError, match=words):
+        read_record(path, COIL_COLUMNS)
+
+
+def test_reference_table_marks_an_unrun_iip3(tmp_path):
+    path = tmp_path / "iref.csv"
+    path.write_text(",".join(REFERENCE_COLUMNS) + "\n50,20,10,3,1,-11,8.5,nan\n"
+                    "100,22,10,2.7,0.9,-11.4,9.9,-14.25\n")
+    lines = reference_table(path)
+    assert lines[2].endswith("| 8.50 | not run |") and lines[3].endswith("| 9.90 | -14.2 |")
+
+
+def test_supply_and_headline_tables_need_every_figure():
+    bias = {corner: {f"idd_c{code:02d}_ma": 5.5 + code / 100 for code in range(32)}
+            for corner in CORNERS}
+    lines = supply_table(bias)
+    assert len(lines) == 34 and lines[2].startswith("|  0 | 5.500 |")
+    del bias["ss_cold"]["idd_c17_ma"]
+    with pytest.raises(MeasureError, match="idd_c17_ma"):
+        supply_table(bias)
+    with pytest.raises(MeasureError, match="rf at tt: no figure s21_2p44_db"):
+        headline_table({corner: {} for corner in CORNERS})
+    rf = {corner: {"s21_2p44_db": 22.5, "s21_db": 22.1, "s21_flatness_db": 0.8, "s22_db": -15.6,
+                   "s12_db": -56.3, "gd_c00_ns": 0.62, "gd_last_ns": 0.61, "gd_ripple_ns": 0.08}
+          for corner in CORNERS}
+    assert headline_table(rf)[2] == ("| tt | 22.50 | 22.10 | 0.80 | -15.6 | 56.3 | "
+                                     "0.620 / 0.610 | 0.080 |")
