@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .common import MeasureError, run_cli
-from .tables import read_figures
+from .tables import FIGURE
 
 # "tt" for the plain run, "tt_qlg_7.0" for a run with --at qlg=7
 FOLDER = re.compile(r"^tt(?:_([a-z_]+)_([-+0-9.eE]+))?$")
@@ -38,13 +38,28 @@ def run_figures(bench_folder):
             continue
         parameter, value = match.group(1), match.group(2)
         key = (parameter, float(value)) if parameter else (None, None)
-        log = folder / "post.log" if (folder / "post.log").is_file() else folder / "run.log"
-        if not log.is_file():
+        # a deck's own figures are in run.log, its post script's in post.log
+        logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+        if not logs:
             raise MeasureError(f"{folder}: no post.log or run.log")
-        runs[key] = read_figures(log)
+        figures = {}
+        for log in logs:
+            figures.update(read_log_figures(log))
+        if not figures:
+            raise MeasureError(f"{folder}: no figures")
+        runs[key] = figures
     if not runs:
         raise MeasureError(f"{bench_folder}: no tt run folders")
     return runs
+
+
+def read_log_figures(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def pick(figures, names, where):
