@@ -4,7 +4,9 @@ vglna block_input: input stage with its coils, cascodes into AC ground, per code
 * ------------------------------------------------------------------------------
 * X lies inside the drawn core, so the input stage is driven through its coils
 * from a 50 ohm source and loaded by the cascodes, whose drains are held at
-* the supply. The drain currents give gm1 and the split of every code.
+* the supply. The drain currents give gm1 and the split of every code. Each
+* drain is then driven in turn with the source at rest, which gives the
+* reverse path from the drains through X to the input.
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
 .include circuit/vglna_gates.spice
@@ -48,9 +50,27 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   alter VB3 dc = $&bit3
   alter VB4 dc = $&bit4
 
+  * ---- forward: source driven, drains at AC ground ----
+  alter VPORT1 ac = 1
+  alter VDRP ac = 0
+  alter VDRS ac = 0
   ac lin 201 2.0e9 3.0e9
   wrdata input_c{$code}.dat v(rfin) v(ip) v(is) v(xcore.x)
   destroy all
+
+  * ---- reverse: one drain driven, source at rest ----
+  alter VPORT1 ac = 0
+  alter VDRP ac = 1
+  ac lin 201 2.0e9 3.0e9
+  wrdata reverse_p_c{$code}.dat v(outp) v(rfin) v(xcore.x)
+  destroy all
+  alter VDRP ac = 0
+  alter VDRS ac = 1
+  ac lin 201 2.0e9 3.0e9
+  wrdata reverse_s_c{$code}.dat v(outs) v(rfin) v(xcore.x)
+  destroy all
+  alter VDRS ac = 0
+  alter VPORT1 ac = 1
 
   * ---- noise of the OUTP, OUTS and summed drain currents ----
   noise v(ip) VPORT1 lin 3 2.40e9 2.48e9 1

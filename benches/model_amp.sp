@@ -2,13 +2,15 @@ vglna model_amp: S-parameters and noise of the amplifier at codes 0 and 31
 * ------------------------------------------------------------------------------
 * model_amp.sp    Transistor reference for the model, codes 0 and 31
 * ------------------------------------------------------------------------------
+* measure.model rewrites the kps line to run the amplifier with other coils.
 .include circuit/vglna_core.spice
 .include circuit/vglna.spice
 
 VDD   vdd  0  {vdd}
 IREF  vdd  iref  100u
 
-XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna
+.param kps = 0.3
+XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna  kps={kps}
 
 VPORT1  s1  0  dc 0  ac 1
 RPORT1  s1  rfin   50  noisy=0

@@ -16,39 +16,49 @@ module vglna_model(rfin, rfout, vdd, vss);
     inout rfin, rfout, vdd, vss;
     electrical rfin, rfout, vdd, vss;
     electrical g, s, x, outp, outs, src;
-    electrical dp2;
+    electrical dp2, ph;
 
-    // ---- input series loop ----
-    parameter real lg     = 10.7n  from (0:inf);   // gate coil less the DC block's reactance
-    parameter real rlg    = 20     from [0:inf);   // loss of the gate side
-    parameter real cgs    = 0.4p   from (0:inf);   // M1 and CGS
-    parameter real gm1    = 35m    from (0:inf);
-    parameter real ldeg   = 0.3n   from (0:inf);
-    parameter real rdeg   = 0.46   from [0:inf);
+    // ---- input loop ----
+    parameter real lg     = 15n    from (0:inf);   // gate coil
+    parameter real rlg    = 23     from [0:inf);   // its loss
+    parameter real rin    = 0;                      // M1's input resistance beyond gm1 ldeg/cgs, noiseless
+    parameter real rbias  = 10k    from (0:inf);   // gate bias feed
+    parameter real cgs    = 0.23p  from (0:inf);   // M1 with the DC block in series
+    parameter real cgd    = 30f    from [0:inf);   // M1 gate to X
+    parameter real gm1    = 25m    from (0:inf);
+    parameter real cm1    = 0;                      // transcapacitance, gm1's excess phase
+    parameter real ldeg   = 0.12n  from (0:inf);
+    parameter real rdeg   = 0.18   from [0:inf);
     parameter real gamma1 = 1.0    from [0:inf);   // M1 drain noise over 4kT gm1
 
     // ---- node X and the cascodes ----
-    parameter real cx     = 0.3p;                   // X to ground, beyond what the cascodes take
-    parameter real gx     = 20m    from (0:inf);    // conductance into the conducting cascodes
+    parameter real cx     = 0.5p;                   // X to ground, beyond what the cascodes take
+    parameter real gx     = 20m    from (0:inf);    // transconductance of the conducting cascodes
     parameter real alpha  = 0      from [0:inf);    // split: OUTS current over OUTP current
     parameter real bxp    = 0;                      // quadrature part passed to OUTP (F)
-    parameter real bxs    = 0;                      // and to OUTS, mostly the X-OUTS coupling
-    parameter real gammac = 1.0    from [0:inf);    // partition noise over 4kT gx alpha/(1+alpha)^2
+    parameter real bxs    = 0;                      // and to OUTS
+    parameter real grp    = 0;                      // OUTP to X: output conductance
+    parameter real crp    = 0;                      // and capacitance, wiring included
+    parameter real grs    = 0;                      // OUTS to X
+    parameter real crs    = 0;
+    parameter real gammac = 1.0    from [0:inf);    // channel noise over 4kT times each side's share of gx
 
     // ---- transformer ----
     parameter real lp     = 5n     from (0:inf);
     parameter real rp     = 7.7    from [0:inf);
-    parameter real ls     = 1.3n   from (0:inf);
-    parameter real rs     = 2.0    from [0:inf);
+    parameter real ls     = 2.6n   from (0:inf);
+    parameter real rs     = 4.0    from [0:inf);
     parameter real k      = 0.3    from (-1:1);     // signed by the dots
 
     // ---- core and buffer admittance at the drains ----
     // Y = g + g2 (w/w0)^2 + j w (c + c2 (w/w0)^2) on V(OUTP), g + j w c on V(OUTS);
     // pp and ss are self terms, ps is OUTS voltage to OUTP current
-    parameter real gpp = 0.4m;  parameter real gpp2 = 0;  parameter real cpp = 0.7p;  parameter real cpp2 = 0;
+    parameter real gpp = 0;     parameter real gpp2 = 0;  parameter real cpp = 0.66p; parameter real cpp2 = 0;
     parameter real gsp = 0;     parameter real gsp2 = 0;  parameter real csp = 0;     parameter real csp2 = 0;
     parameter real gps = 0;     parameter real cps = 0;
-    parameter real gss = 0.9m;  parameter real css = 0.5p;
+    parameter real gss = 1m;    parameter real css = 0.66p;
+    parameter real rph    = 59     from (0:inf);    // phase network on OUTS, series R
+    parameter real cph    = 4.8p   from [0:inf);    // and its DC block
 
     // ---- buffer ----
     parameter real abuf   = 0.86;                   // open-circuit follower gain
@@ -70,21 +80,28 @@ module vglna_model(rfin, rfout, vdd, vss);
         gxp     = gx / (1 + alpha);
         gxs     = gx * alpha / (1 + alpha);
 
-        // input loop: Lg, Cgs, gm1 Vgs drawn from X, Ldeg
-        V(coil_gate) <+ rlg * I(coil_gate) + lg * ddt(I(coil_gate));
+        // input loop: Lg, the bias feed, Cgs and Cgd, gm1 Vgs drawn from X, Ldeg
+        V(coil_gate) <+ (rlg + rin) * I(coil_gate) + lg * ddt(I(coil_gate));
         V(coil_gate) <+ white_noise(four_kt * rlg, "rlg");
+        I(g, vss)    <+ V(g, vss) / rbias;
+        I(g, vss)    <+ white_noise(four_kt / rbias, "rbias");
         I(g, s)      <+ cgs * ddt(V(g, s));
-        I(x, s)      <+ gm1 * V(g, s);
+        I(g, x)      <+ cgd * ddt(V(g, x));
+        I(x, s)      <+ gm1 * V(g, s) + cm1 * ddt(V(g, s));
         I(x, s)      <+ white_noise(four_kt * gamma1 * gm1, "m1");
         V(coil_deg)  <+ rdeg * I(coil_deg) + ldeg * ddt(I(coil_deg));
         V(coil_deg)  <+ white_noise(four_kt * rdeg, "rdeg");
 
-        // node X: the cascodes pass gx V(x), split 1 : alpha between the drains
+        // node X: the cascodes pass gx V(x), split 1 : alpha between the drains,
+        // each side with its own channel noise; the drains feed back through grp and grs.
+        // The feedback is taken against VDD so that no DC flows in the model.
         I(x, vss)    <+ cx * ddt(V(x, vss));
-        I(outp, x)   <+ -(gxp * V(x, vss) + bxp * ddt(V(x, vss)));
-        I(outs, x)   <+ -(gxs * V(x, vss) + bxs * ddt(V(x, vss)));
-        I(outp, outs) <+ white_noise(four_kt * gammac * gx * alpha / ((1 + alpha) * (1 + alpha)),
-                                     "cascodes");
+        I(outp, x)   <+ -(gxp * V(x, vss) + bxp * ddt(V(x, vss)))
+                        + grp * (V(outp, vdd) - V(x, vss)) + crp * ddt(V(outp, x));
+        I(outs, x)   <+ -(gxs * V(x, vss) + bxs * ddt(V(x, vss)))
+                        + grs * (V(outs, vdd) - V(x, vss)) + crs * ddt(V(outs, x));
+        I(outp, x)   <+ white_noise(four_kt * gammac * gxp, "cascode_p");
+        I(outs, x)   <+ white_noise(four_kt * gammac * gxs, "cascode_s");
 
         // transformer
         V(coil_pri)  <+ rp * I(coil_pri) + lp * ddt(I(coil_pri)) + mutual * ddt(I(coil_sec));
@@ -105,6 +122,11 @@ module vglna_model(rfin, rfout, vdd, vss);
                       - gsp2 * V(dp2) - csp2 * ddt(V(dp2));
         I(outp, vss) <+ white_noise(four_kt * abs(gpp + gpp2), "gpp");
         I(outs, vss) <+ white_noise(four_kt * abs(gss), "gss");
+
+        // phase network: rph in series with cph from OUTS to ground
+        I(outs, ph)  <+ V(outs, ph) / rph;
+        I(outs, ph)  <+ white_noise(four_kt / rph, "rph");
+        I(ph, vss)   <+ cph * ddt(V(ph, vss));
 
         // buffer: abuf V(OUTP) behind rbuf and csrc, then the DC block
         I(src, vss)  <+ (V(src, vss) - abuf * V(outp, vdd)) / rbuf + csrc * ddt(V(src, vss));

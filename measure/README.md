@@ -88,24 +88,45 @@ The twotone command takes the last 200 ns of `v(xdut.outp)` for each power on a 
 
 ## 5. Model
 
-`measure.model` is the command of the model bench. It compiles `model/vglna.va` with OpenVAF, runs the block decks with the corner's header and netlist from signoff (`measure/spicerun.py`), fits one card per code (`measure/modelfit.py`), runs the model deck beside the amplifier deck and prints the figures below.
+`measure.model` is the command of the model bench. It compiles `model/vglna.va` with OpenVAF, runs the block decks with the corner's header and netlist from signoff (`measure/spicerun.py`), fits one card per code (`measure/modelfit.py`), runs the model deck beside the amplifier deck and prints the figures below. Every S21 and NF figure is taken with 50 ohm ports, as in the rf bench.
 
 | Figure | Definition |
 | --- | --- |
 | `s21_error_db` | greatest \|S21 model - S21 amplifier\| at code 0 over 2.40 to 2.48 GHz, in dB |
 | `s21_error_2p40_db`, `s21_error_2p48_db` | signed error at the band edges |
 | `amp_s21_db`, `model_s21_db` | S21 at code 0, 2.44 GHz |
-| `amp_range_db`, `model_range_db` | S21 at code 0 less S21 at code 15, 2.44 GHz |
-| `amp_nf_db`, `model_nf_db`, `amp_nf_rise_db`, `model_nf_rise_db` | NF at code 0 and its rise to code 15, 2.44 GHz |
-| `k_fit` | transformer coupling with its sign, fitted over all codes from the drains' impedance matrices |
-| `k_coil` | coupling of the coil block alone |
-| `alpha_c15`, `gamma1_c00`, `gammac_c15` | split at code 15, M1's noise factor at code 0, the cascodes' partition-noise factor at code 15 |
+| `amp_range_db`, `model_range_db` | S21 at code 0 less S21 at code 31, 2.44 GHz |
+| `amp_nf_db`, `model_nf_db`, `amp_nf_rise_db`, `model_nf_rise_db` | NF at code 0 and its rise to code 31, 2.44 GHz |
+| `amp_s11_db`, `model_s11_db` | S11 at code 0, 2.44 GHz |
+| `s11_error`, `s11_error_c00`, `s11_error_c31` | greatest \|S11 model - S11 amplifier\| (complex, no unit) over 2.40 to 2.48 GHz, both codes and each |
+| `s21_error_cNN_db`, `nf_error_cNN_db` | signed S21 error of greatest size over the band and NF error over 2.40, 2.44 and 2.48 GHz, codes 00 and 31 |
+| `k_fit`, `k_coil` | transformer coupling with its sign fitted over all codes from the drains' impedance matrices, and that of the coil block alone |
+| `alpha_last` | split at code 31 |
+| `gamma1`, `gammac`, `noise_fit_error_db` | the corner's two noise coefficients and the greatest error of the 96 drain-current noise densities they give, in dB |
+| `rph`, `cph_pf` | series R and C of the OUTS phase network |
 | `tank_f_ghz`, `tank_q` | peak and Q of the testbench's impedance at OUTP, code 0 |
 | `tank_f_error_pct`, `tank_q_error_pct` | the model's peak and Q against them |
+| `k0p15_*`, `k0p45_*` | at tt only: the `s21_error_cNN_db` and `nf_error_cNN_db` figures with the amplifier's coils at k = 0.15 and 0.45 and the cards' k set alike |
+| `k_law_s21_error_db`, `k_law_nf_error_db` | at tt only: the greatest size of those S21 and NF errors |
 | `iip3_dbm`, `iip3_points` | at tt only: IIP3 from `model/twotone_tt.csv` and the number of lowest powers fitted |
 
-The input loop is fitted to the input impedance and the summed drain current from 2.2 to 2.7 GHz. The drains' admittance is what the impedance matrix leaves once the coils are taken out, fitted from 2.2 to 3.0 GHz, to second order in frequency on V(OUTP). The cubic for IIP3 is fitted to the lowest powers whose tones rise 1 dB/dB (within 0.1) and whose products rise 3 dB/dB (within 0.5).
+The block decks and what the fit takes from each are listed below.
+
+| Deck | Drive | Parameters |
+| --- | --- | --- |
+| `block_coils` | 1 A into each coil | `lg`, `rlg`, `ldeg`, `rdeg`, `lp`, `rp`, `ls`, `rs`, `k_coil` |
+| `block_buffer` | 1 V at OUTP, then 1 A into RFOUT | `abuf`, `rbuf`, `csrc`, `cbuf`, `vnbuf` |
+| `block_input` | 1 V behind 50 ohm with the drains at AC ground, then 1 V on each drain in turn | the input stage, the split and the reverse path, and the drain-current noise |
+| `block_tank` | 1 A into OUTP and into OUTS, input ended in 50 ohm, buffer attached | `k`, the phase network and the drains' admittance |
+
+The input stage keeps the coil block's gate coil and degeneration. Per code it fits the bias feed `rbias` at the gate, `cgs`, M1's `cgd` to X, `gm1` with its excess phase as a transcapacitance `cm1`, a noiseless input resistance `rin` and `cx`, and the drains' feedback into X (`grp`, `crp`, `grs`, `crs`), over 2.2 to 2.7 GHz. The split `alpha` and the forward parts `bxp` and `bxs` follow from the drain currents over V(X) less that feedback. The residuals are errors of the forward input voltage and the summed drain current, and of the input voltage under each drain drive, weighted by the drain swing that the tank gives that drain in the amplifier. Without the feedback from the drains, the model's S11 at code 0 misses the transistors' by 0.11 in reflection, because OUTP swings about 15 times the source voltage there.
+
+The tank fit takes the input stage's own admittance at the drains out of the measured matrix before it fits k. The phase network on OUTS (series R and C) is fitted with k, since a first-order admittance cannot follow it and k would take up the difference (0.321 in place of 0.30 at tt). The rest of the drains' admittance is fitted from 2.2 to 3.0 GHz, to second order in frequency on V(OUTP).
+
+The noise sources are the coils' and the bias feed's thermal noise, M1's drain noise of 4 k T `gamma1` `gm1`, a channel noise of 4 k T `gammac` `gx`/(1 + alpha) from X to OUTP and 4 k T `gammac` `gx` alpha/(1 + alpha) from X to OUTS, the thermal noise of the drains' conductances and the phase network, and the buffer's output noise. `gamma1` and `gammac` are one value each per corner, fitted by linear least squares to the OUTP, OUTS and summed drain-current noise of all 32 codes (at 2.40, 2.44 and 2.48 GHz), each density weighted by its own size. The partition and its cancelling by the transformer then follow from alpha and k, so the model's noise figure holds when k is set away from the fitted value.
+
+The cubic for IIP3 is fitted to the lowest powers whose tones rise 1 dB/dB (within 0.1) and whose products rise 3 dB/dB (within 0.5).
 
 ## 6. Tests
 
-`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and controlled sources, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s. `tests/test_model.py` fits synthetic block responses with known parameters (k of both signs among them) and a known cubic, `tests/test_twotone.py` reads synthetic two-tone waveforms, and `tests/test_plots.py` reads the synthetic sweep `tests/cases/nf_gain_sweep.csv`.
+`tests/test_measure.py` runs the decks of `tests/cases/` in ngspice (plain resistors and controlled sources, no PDK) and writes synthetic run folders for the command lines. It needs `ngspice` on the path and runs in about 15 s. `tests/test_model.py` fits synthetic block responses with known parameters (k of both signs, the two noise coefficients and the phase network among them) and a known cubic, and compiles the model into a temporary folder to run `model/example.sp` against the committed cards' S21 worked out in Python (it needs `openvaf` and `ngspice`); `tests/test_twotone.py` reads synthetic two-tone waveforms, and `tests/test_plots.py` reads the synthetic sweep `tests/cases/nf_gain_sweep.csv`.
