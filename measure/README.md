@@ -6,8 +6,8 @@ The ngspice benches write their vectors with `wrdata` (`wr_singlescale` and `wr_
 
 | Command | Bench | Files read |
 | --- | --- | --- |
-| `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 15 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `ac_outp_c00.dat`, `noise_contrib_cNN.dat` where present |
-| `python3 -m measure.steps RUNDIR` | steps | `ac_c00.dat` to `ac_c15.dat` |
+| `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 31 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `ac_outp_c00.dat`, `noise_contrib_cNN.dat` where present |
+| `python3 -m measure.steps RUNDIR` | steps | `ac_c00.dat` to `ac_c31.dat` |
 | `python3 -m measure.tran RUNDIR --vs-peak V --f0 HZ --periods N` | tran | `tran.dat` |
 | `python3 -m measure.twotone RUNDIR --powers=P1,P2,...` | twotone | `twotone_mNN.dat` per power, and writes `twotone.csv` |
 | `python3 -m measure.model` | model (a signoff command) | runs its own decks, see Section 5 |
@@ -17,9 +17,11 @@ The commands below turn finished runs into the user files and the datasheet.
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `python3 -m measure.sweep FOLDER --cards FILE` | `sweep_kK_gain.dat`, `sweep_kK_noise_cNN.dat` of `benches/model_sweep.sp` | `FOLDER/sweep.csv` (k, alpha, code, gain_db, nf_db at 2.44 GHz) |
-| `python3 -m measure.touchstone RUNDIR FOLDER` | an rf run folder | `vglna_cNN.s2p` from the wide sweep |
-| `python3 -m measure.plots --rf DIR --sweep CSV --gds GDS --out DIR` | rf corner folders, the sweep, the core's GDS | the datasheet's PNG files |
-| `python3 -m measure.tables SPEC DOCUMENT` | `values.csv` and the rf and model folders of a whole sign-off run | the tables between the markers of the document |
+| `python3 -m measure.touchstone RUNDIR FOLDER` | an rf run folder | `vglna_cNN.s2p` from the wide sweep, with the band sweep's points in its span |
+| `python3 -m measure.plots --rf DIR --sweep CSV --gds DIR --out DIR` | rf corner folders, the sweep, the drawn blocks' GDS files | the datasheet's PNG files |
+| `python3 -m measure.sensitivity coils RECORD plain=DIR qlg=DIR ...` | tt rf folders of `make coil-q` | `doc/coil_q_tt.csv` |
+| `python3 -m measure.sensitivity reference RECORD RF TRAN` | tt rf and tran folders of `make iref-modes` | `doc/iref_tt.csv` |
+| `python3 -m measure.tables SPEC DOCUMENT` | `values.csv` and the rf, bias, dynamic and model folders of a whole sign-off run, and the committed records in `doc/` | the tables between the markers of the document |
 
 ## 2. Files
 
@@ -47,33 +49,38 @@ The rf command prints the figures below. Band figures take 2.40 to 2.48 GHz with
 | Figure | Definition |
 | --- | --- |
 | `s21_db` | least S21 at code 0 over the band |
-| `range_db` | S21 at code 0 less S21 at code 15 |
-| `step_db` | least of S21(c) - S21(c+1) for c = 0 to 14, negative where the gain rises |
+| `range_db` | S21 at code 0 less S21 at code 31 |
+| `step_db` | least of S21(c) - S21(c+1) for c = 0 to 30, negative where the gain rises |
 | `nf_db` | NF at code 0 |
-| `nf_rise_db` | NF at code 15 less NF at code 0 |
+| `nf_rise_db` | NF at code 31 less NF at code 0 |
 | `s11_db` | greatest S11 over the band and all codes |
 | `rollett_k` | least Rollett K over every point of the band and wide sweeps, all codes |
-| `k_eff` | ((1 + alpha) G15 / G0 - 1) / alpha, G = linear S21, alpha = 30 / `--m2-fingers` (3 by default) |
+| `k_eff` | ((1 + alpha) G31 / G0 - 1) / alpha, G = linear S21, alpha = 31 / `--m2-fingers` (2 by default) |
 | `s21_2p40_db`, `s21_2p44_db`, `s21_2p48_db` | S21 at code 0 at 2.40, 2.44 and 2.48 GHz |
 | `f_peak_ghz` | frequency of the greatest S21 at code 0 in the band sweep, from a parabola through the three points around the peak |
-| `nf_c15_db`, `s21_c15_db` | NF and S21 at code 15 |
+| `nf_last_db`, `s21_last_db` | NF and S21 at code 31 |
+| `range_c30_db`, `nf_rise_c30_db` | range and rise to code 30 |
 | `s11_c0_db` | S11 at code 0 |
-| `step_7_8_db` | S21(7) - S21(8) |
-| `f_peak_c15_ghz` | as `f_peak_ghz`, at code 15 |
+| `step_7_8_db`, `step_15_16_db` | S21(7) - S21(8) and S21(15) - S21(16) |
+| `f_peak_last_ghz` | as `f_peak_ghz`, at code 31 |
 | `range_2p40_db`, `range_2p48_db` | as `range_db`, at 2.40 and 2.48 GHz |
-| `phase_spread_deg` | greatest less least phase of S21 over the 16 codes, unwrapped in code order |
+| `phase_spread_deg`, `phase_spread_2p40_deg`, `phase_spread_2p48_deg` | greatest less least phase of S21 over the 32 codes, unwrapped in code order, at 2.44, 2.40 and 2.48 GHz |
 | `av_outp` | \|V(OUTP)\| at code 0, a plain ratio to the 1 V open-circuit source |
+| `s21_flatness_db` | greatest less least S21 at code 0 over the band |
+| `s22_db`, `s12_db` | greatest S22 and S12 over the band and all codes |
+| `gd_c00_ns`, `gd_last_ns` | group delay -d(phase of S21)/d(omega) at codes 0 and 31, from the band sweep |
+| `gd_ripple_ns` | greatest less least group delay over the band and all codes |
 
 The phase spread can't exceed 360 degrees. A larger unwrapped spread is an error.
 
-A peak (at code 0 or code 15) on the first or last point of the sweep is printed as that point, with a warning on stderr. For every code with a contribution file, the rf command also writes `noise_contrib_cNN.txt` into the run folder. It lists the devices at 2.44 GHz, largest first, with the output noise density, the share of N_out and the part of F - 1 of each, and a total line.
+A peak (at code 0 or code 31) on the first or last point of the sweep is printed as that point, with a warning on stderr. For every code with a contribution file, the rf command also writes `noise_contrib_cNN.txt` into the run folder. It lists the devices at 2.44 GHz, largest first, with the output noise density, the share of N_out and the part of F - 1 of each, and a total line.
 
 The steps command reads one port 1 drive at 2.44 GHz for each code and prints `range_db`, `step_db`, `step_7_8_db` and `smallest_step_db` (equal to `step_db`), defined as for the rf bench. It then prints the whole step table given below.
 
 | Figure | Definition |
 | --- | --- |
-| `gain_c00_db` to `gain_c15_db` | S21 of each code |
-| `step_00_01_db` to `step_14_15_db` | S21(c) - S21(c+1), negative where the gain rises |
+| `gain_c00_db` to `gain_c31_db` | S21 of each code |
+| `step_00_01_db` to `step_30_31_db` | S21(c) - S21(c+1), negative where the gain rises |
 
 The tran command takes `v(rfout)` over the last `--periods` whole periods of `--f0`. The record is interpolated with a cubic spline onto 128 points a period, and the tone and its harmonics are found by single-bin DFTs. It prints the figures below. A record shorter than the periods asked is an error.
 
