@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
-.PHONY: all setup layout rf tran steps pins model bias dynamic corners crossings mismatch-ss model-cards \
+.PHONY: all setup layout gates rf tran steps pins model bias dynamic corners crossings mismatch-ss model-cards \
         sweep twotone touchstone plots tables test clean
 
 all: setup layout rf tran
@@ -14,9 +14,14 @@ all: setup layout rf tran
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ---- drawn core: build/gds/vglna_core.gds ----
+# ---- drawn core and drivers: build/gds/vglna_core.gds, build/gds/vglna_gates.gds ----
 layout:
 	$(KLAYOUT_PYTHON) layout/vglna_core.py
+	$(KLAYOUT_PYTHON) layout/vglna_gates.py
+
+# ---- the drawn drivers' own sign-off ----
+gates: layout
+	signoff run signoff/vglna_gates.toml
 
 # ---- one bench at typical, results table printed; the benches read the drawn core ----
 # A row missed at tt is printed and named, and the target goes on; a row that

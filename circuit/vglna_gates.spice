@@ -92,13 +92,4 @@ XDP2B2  GB2  NB2  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4.09  l=0.15  ad=1.186  a
 XDP2B1  GB1  NB1  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2.12  l=0.15  ad=0.615  as=0.615  pd=4.82   ps=4.82
 XDP2B0  GB0  NB0  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1.08  l=0.15  ad=0.313  as=0.313  pd=2.74   ps=2.74
 
-* ---- estimated wire loads ----
-* driver outputs run to the core's gate lines
-CWGM2  GM2  VSS  10f
-CWGB0  GB0  VSS  10f
-CWGB1  GB1  VSS  10f
-CWGB2  GB2  VSS  10f
-CWGB3  GB3  VSS  10f
-CWGB4  GB4  VSS  10f
-
 .ends vglna_gates
