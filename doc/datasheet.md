@@ -2,22 +2,26 @@
 
 2.4 GHz variable-gain low-noise amplifier with transformer-based noise cancelling, SKY130, 1.8 V
 
-This datasheet describes the first release, signed off at commit d3caeef. The second generation (five gain bits, phase compensation, drivers that switch together) has replaced it in the project, and its figures are in the README until this datasheet is regenerated for it. The layout picture, `doc/vglna_core.png`, is shared with the README and already shows the second generation's core.
+This datasheet describes the second generation (five gain bits, phase compensation, drivers that switch together). Every figure names the run that made it and says whether it comes from the extracted layout, the schematic or the model.
 
 ## 1. Description
 
-nascent-steer is a variable-gain low-noise amplifier for the 2.40 to 2.48 GHz receive chain of a Bluetooth LE and 802.15.4 radio. It replaces the usual LNA and VGA pair with one stage. An inductively degenerated common-source device (M1) drives a main cascode (M2) and a binary-weighted array of 15 steering cascode cells. The main cascode works into the primary of a transformer resonated by C_P, and the steering cells drive its secondary (k = 0.3), so the steered current couples back into the primary in phase instead of being dumped to the supply. A static 4-bit code sets the split alpha of the signal current between the secondary and the primary, from 0 at code 0 (maximum gain) to 15 at code 15. The gain then follows (1 + alpha k)/(1 + alpha), and the channel noise of the cascodes is partly cancelled by the same coupling, so the noise figure rises far less than with plain current steering. The technique is that of "CMOS Variable-Gain Low-Noise Amplifier Adopting Transformer-Based Noise Cancelling Technique for 5G NR FR2 Applications" (S. Kim, E. Kim, J. Kim, J. Han, IEEE Access, vol. 11, 2023), Sections II.A (gain control) and II.B (noise cancellation).
+nascent-steer is a variable-gain low-noise amplifier for the 2.40 to 2.48 GHz receive chain of a Bluetooth LE and 802.15.4 radio. It replaces the usual LNA and VGA pair with one stage. An inductively degenerated common-source device (M1) drives a node X that is shared by a main cascode (M2, two fingers) and 31 steering cascode units of one finger. M2 works into the primary of a transformer resonated by C_P, and the units drive its secondary (k = 0.3), so the steered current couples back into the primary in phase instead of being dumped to the supply. A static 5-bit code turns on 16, 8, 4, 2 and 1 units, which sets the split alpha = code/2 of the signal current between the secondary and the primary, from 0 at code 0 (maximum gain) to 15.5 at code 31. The gain then follows (1 + alpha k)/(1 + alpha), and the channel noise of the cascodes is partly cancelled by the same coupling, so the noise figure rises far less than with plain current steering. The technique is that of "CMOS Variable-Gain Low-Noise Amplifier Adopting Transformer-Based Noise Cancelling Technique for 5G NR FR2 Applications" (S. Kim, E. Kim, J. Kim, J. Han, IEEE Access, vol. 11, 2023), Sections II.A (gain control) and II.B (noise cancellation).
 
-The amplifier is shown below. The core (`vglna_core`) is drawn; the gate, degeneration and transformer coils are lumped models with Q = 10 outside it, and a source follower drives the 50 ohm test output.
+A lossy network on the secondary and a small tank trim per unit, released by the unit's own gate line, hold the phase of S21 across the codes. The gain-bit drivers are scaled to their lines and made before broken, so that a code step under a running signal passes through codes of lower gain and never through code 0. A source follower drives the 50 ohm test output.
 
 ```
-            Lg        Cin                                 OUTP
+            Lg        Cin                                 OUTP ── trims (1 a unit) ── GB4..GB0
 RFIN ──────/\/\──────||────┬── G ── M1 ── X ──┬── M2 ───────┬────── Lpri ──── VDD
-                           │    │    │         │             ├── C_P ── VSS    ║ k = 0.3
-                      Rbias  CGS   Ldeg        │             └── SF buffer ──||── RFOUT
-                           │    │    │         └── steering cells (1, 2, 4, 8) ── OUTS ── Lsec ── VDD
-IREF ── bias mirror ───────┘    S   VSS            gates GB0..GB3 from B0..B3     └── 1 k + 0.2 pF ── VSS
+                           │         │         │             ├── C_P ── VSS    ║ k = 0.3
+                         Rbias      Ldeg       │             └── SF buffer ──||── RFOUT
+                           │         │         └── units (16, 8, 4, 2, 1) ── OUTS ── Lsec ── VDD
+IREF ── bias mirror ───────┘        VSS            gates GB4..GB0 from B4..B0    ├── 1 k + 0.2 pF ── VSS
+                                                                                 ├── 59 ohm + 5.1 pF ── VSS
+                                                                                 └── 0.27 pF ── VSS
 ```
+
+The core (`vglna_core`: input stage, cascodes, transformer load and bias), the gain-bit drivers (`vglna_gates`) and the test buffer (`vglna_buffer`) are drawn. The gate, degeneration and transformer coils are the user's, outside the IP (Section 3.3).
 
 ## 2. Ports
 
@@ -27,16 +31,18 @@ The ports of the top subcircuit `vglna` are listed below.
 |---|---|---|
 | RFIN | input | 50 ohm RF input, DC-blocked on chip |
 | RFOUT | output | 50 ohm test output of the source follower, DC-blocked on chip |
-| B3, B2, B1, B0 | input | gain code, static 1.8 V CMOS, B3 is the MSB; a set bit turns on 8, 4, 2, 1 steering cells; an open pin reads 0 |
-| IREF | input | 100 uA reference current into the IP, from a source returned to VDD |
-| VDD | supply | 1.8 V nominal |
+| B4, B3, B2, B1, B0 | input | gain code, 1.8 V CMOS, B4 is the MSB; a set bit turns on 16, 8, 4, 2, 1 steering units; an open pin reads 0 |
+| IREF | input | reference current into the IP, 100 uA nominal, from a source returned to VDD |
+| VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
+
+The subcircuit also takes the coils' coupling and Q as instance parameters (`kps`, default 0.3, and `qlg`, `qld`, `qlp`, `qls`, default 10), which every figure of this datasheet leaves at their defaults unless it says otherwise.
 
 ## 3. Operating conditions
 
 ### 3.1 Absolute maximum ratings
 
-No stress run was made. The ratings are those that the SKY130 kit gives for its 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8) and for cap_mim_m3_1; no pin of the IP goes beyond the supply. The largest RF input that was simulated is -30 dBm per tone, in the two-tone run of Section 7.
+No stress run was made. The ratings are those that the SKY130 kit gives for its 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8) and for cap_mim_m3_1; no pin of the IP goes beyond the supply. The largest RF input that was simulated is given in Section 7.
 
 ### 3.2 Recommended operating conditions
 
@@ -46,140 +52,121 @@ Every figure of this datasheet was simulated within the conditions below. The fi
 |---|---|---|---|---|
 | Supply VDD | 1.62 | 1.80 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Reference current IREF | | 100 | | uA |
+| Reference current IREF | 50 | 100 | 150 | uA |
 | Gain-bit levels | 0 | | VDD | V |
 | Source and load impedance | | 50 | | ohm |
-| Gate coil Lg, Q = 10 | | 11.15 | | nH |
-| Degeneration coil Ldeg, Q = 10 | | 0.30 | | nH |
-| Transformer Lpri, Lsec, Q = 10 | | 5.00, 1.30 | | nH |
-| Transformer coupling k | | 0.3 | | |
+
+The rows of the specification are stated at IREF = 100 uA. Section 6.2 gives the other currents as modes.
+
+### 3.3 Coils
+
+The gate, degeneration and transformer coils are not part of the IP. Every figure assumes the lumped coils of `circuit/vglna_coils.spice`, each an ideal inductor with the series resistance that sets its Q at 2.44 GHz, with the values below.
+
+| Coil | Inductance (nH) | Q at 2.44 GHz | Connects |
+|---|---|---|---|
+| Gate, Lg | 15.0 | 10 | RFIN to the core's RFG |
+| Degeneration, Ldeg | 0.12 | 10 | the core's S to VSS |
+| Primary, Lpri | 5.0 | 10 | the core's OUTP to VDD |
+| Secondary, Lsec | 2.6 | 10 | the core's OUTS to VDD |
+
+The transformer's coupling is k = 0.3, with the dots at the drain ends (OUTP and OUTS), so that the steered current adds to the primary's flux. A transformer wound the other way makes the steered current subtract, and the noise-figure rise then grows to about 2.5 dB.
+
+The table below gives the sensitivity to each coil's Q, with the other three at Q = 10, from `make coil-q` (the rf bench at tt on the extracted core, recorded in `doc/coil_q_tt.csv`).
+
+<!-- begin table coils: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table coils -->
 
 ## 4. Electrical characteristics
 
-The table below gives each row of the specification at the five corners (tt at 1.8 V and 27 C; ss at 1.62 V with the resistors and capacitors high, and ff at 1.98 V with them low, each at -40 and 85 C). The figures are from the release run of the sign-off (`signoff run signoff/vglna.toml --release`, 2026-12-21), on the extracted core (capacitance only) with the coils, gain-bit drivers and buffer as schematic. Min and max are over the five corners.
+The figures of this section come from the release run of the sign-off (`signoff run signoff/vglna.toml --release`), on the extracted core, drivers and buffer (capacitance only) with the coils as above. The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, resistors and capacitors high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, resistors and capacitors low). The table below gives each row of the specification, with min and max over the five corners.
 
 <!-- begin table characteristics: generated by make tables (measure/tables.py), do not edit -->
-
-| Parameter | Unit | Min | Typ (tt) | Max | Limit |
-|---|---|---|---|---|---|
-| S21 at maximum gain, least over 2.40 to 2.48 GHz | dB | 21.80 | 23.86 | 26.77 | >= 9 |
-| Gain range, code 0 to code 15, 2.44 GHz | dB | 9.01 | 9.81 | 9.99 | >= 8 |
-| Noise figure at maximum gain, 2.44 GHz | dB | 1.66 | 2.21 | 2.75 | <= 5 |
-| Noise-figure rise, code 0 to code 15, 2.44 GHz | dB | 0.73 | 1.09 | 1.24 | <= 1.5 |
-| S11, greatest over 2.40 to 2.48 GHz and all codes | dB | -12.78 | -11.57 | -9.58 | <= -8 |
-| Rollett K, least over 0.1 to 10 GHz and all codes |  | 3.76 | 5.37 | 8.05 | >= 1 |
-| Smallest gain step, 2.44 GHz | dB | 0.086 | 0.099 | 0.102 | >= 0.03 |
-| Supply power at maximum gain, 1.8 V and 27 C, each process corner | mW | 9.36 | 9.46 | 9.72 | <= 22 |
-| Tone gain at maximum gain, 2.44 GHz, transient | dB | 22.58 | 24.85 | 27.70 | >= 9 |
-
 <!-- end table characteristics -->
 
-## 5. Gain control
+The headline gain is S21 at 2.44 GHz at code 0. The least S21 over 2.40 to 2.48 GHz is the figure that the specification's row holds, and the flatness is the greatest less the least S21 in the band at code 0. The table below gives these with the output match, the reverse isolation (the least of -|S12| over the band and all codes) and the group delay of S21, from the same run.
 
-The table below gives S21 at 2.44 GHz for every code at every corner, and the step to the next code at typical, from the same run. The binary law gives a large first step and small last steps.
-
-<!-- begin table steps: generated by make tables (measure/tables.py), do not edit -->
-
-| Code | S21 tt (dB) | S21 ss_hot (dB) | S21 ss_cold (dB) | S21 ff_hot (dB) | S21 ff_cold (dB) | Step at tt (dB) |
-|---|---|---|---|---|---|---|
-|  0 | 24.79 | 25.58 | 27.76 | 22.52 | 25.56 | 3.393 |
-|  1 | 21.39 | 22.58 | 24.11 | 19.47 | 22.08 | 1.793 |
-|  2 | 19.60 | 20.90 | 22.28 | 17.75 | 20.26 | 1.132 |
-|  3 | 18.47 | 19.83 | 21.16 | 16.64 | 19.12 | 0.776 |
-|  4 | 17.69 | 19.10 | 20.41 | 15.87 | 18.33 | 0.577 |
-|  5 | 17.12 | 18.56 | 19.86 | 15.29 | 17.75 | 0.436 |
-|  6 | 16.68 | 18.15 | 19.45 | 14.85 | 17.31 | 0.350 |
-|  7 | 16.33 | 17.83 | 19.13 | 14.50 | 16.95 | 0.279 |
-|  8 | 16.05 | 17.57 | 18.87 | 14.21 | 16.67 | 0.236 |
-|  9 | 15.81 | 17.35 | 18.66 | 13.97 | 16.43 | 0.194 |
-| 10 | 15.62 | 17.17 | 18.48 | 13.78 | 16.23 | 0.169 |
-| 11 | 15.45 | 17.01 | 18.33 | 13.60 | 16.06 | 0.142 |
-| 12 | 15.31 | 16.88 | 18.20 | 13.46 | 15.92 | 0.128 |
-| 13 | 15.18 | 16.77 | 18.09 | 13.33 | 15.78 | 0.108 |
-| 14 | 15.07 | 16.67 | 18.00 | 13.21 | 15.68 | 0.099 |
-| 15 | 14.97 | 16.58 | 17.91 | 13.11 | 15.57 |  |
-
-<!-- end table steps -->
-
-The specification reads the range at 2.44 GHz only. Across the band the range and the phase of S21 move, as the table below shows per corner: the range at both band edges, the spread of the phase of S21 at 2.44 GHz over the 16 codes, and the gain peaks of codes 0 and 15. A receiver's gain control that switches codes during a packet must allow for the phase spread.
-
-<!-- begin table band: generated by make tables (measure/tables.py), do not edit -->
-
-| Corner | Range 2.40 GHz (dB) | Range 2.44 GHz (dB) | Range 2.48 GHz (dB) | S21 phase spread (deg) | Peak code 0 (GHz) | Peak code 15 (GHz) |
-|---|---|---|---|---|---|---|
-| tt | 10.03 | 9.81 | 9.55 | 32.1 | 2.637 | 2.669 |
-| ss_hot | 9.39 | 9.01 | 8.51 | 34.1 | 2.521 | 2.546 |
-| ss_cold | 10.20 | 9.85 | 9.39 | 31.1 | 2.520 | 2.545 |
-| ff_hot | 9.59 | 9.41 | 9.20 | 32.1 | 2.764 | 2.802 |
-| ff_cold | 10.17 | 9.99 | 9.80 | 30.6 | 2.764 | 2.810 |
-
-<!-- end table band -->
+<!-- begin table headline: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table headline -->
 
 ![S21 of every gain code at typical](s21_codes.png)
 
+![S11 over every code and Rollett K, typical](s11_k.png)
+
+## 5. Gain control
+
+### 5.1 Static gain
+
+The table below gives S21 at 2.44 GHz for every code at every corner, and the step to the next code at typical, from the same run. The law alpha = code/2 gives a large first step and small last steps.
+
+<!-- begin table steps: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table steps -->
+
+The specification reads the range at 2.44 GHz only. Across the band the range and the phase of S21 move, as the table below shows per corner: the range at both band edges, the spread of the phase of S21 at 2.44 GHz over the 32 codes, and the gain peaks of codes 0 and 31.
+
+<!-- begin table band: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table band -->
+
+The phase spread stays above the project's aims of 5 degrees at tt and 10 degrees at every corner after three recorded attempts at its compensation. A receiver's gain control that switches codes during a packet must allow for it.
+
 ![Noise figure of every gain code at each corner](nf_codes.png)
 
-![S11 and Rollett K at codes 0 and 15, typical](s11_k.png)
+### 5.2 Code changes under a signal
 
-## 6. Noise figure against gain
+The dynamic bench of the sign-off steps the code 0 to 31, 15 to 16 and 7 to 8 and back under a -50 dBm tone at 2.44 GHz, with the five pins switched together through 1 kohm with 100 ps edges, as a receiver's automatic gain control does. The table below gives, from the release run, the worst envelope excursion beyond the two codes' levels, the longest time for the envelope to settle within 0.1 dB of its final level, and the greatest skew between the gate lines that switch together, read where they cross VDD - 0.1 V.
 
-The noise figure against gain below comes from the Verilog-A model of Section 8 with the cards of the typical corner, run by `make sweep` (`benches/model_sweep.sp`). Each curve runs over the 16 codes, so alpha rises from 0 to 15 along it, and k is set on every card from 0 to 0.5. k = 0 leaves the secondary as a load only, which is plain current steering into the supply. The fitted coupling at typical is 0.314; the curve at k = 0.3 is close to the amplifier.
+<!-- begin table dynamic: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table dynamic -->
 
-The table below compares plain steering with the transformer at k = 0.3.
+The excursion stays above the project's aim of 1 dB at the ss corners after three recorded attempts at the drivers; the cause is the trims' release before their units conduct. The pins of one code change should be driven together: a pin that arrives late is a code change of its own.
 
-| Figure (model, tt, 2.44 GHz) | k = 0 | k = 0.3 |
-|---|---|---|
-| Gain at code 0 | 25.02 dB | 24.83 dB |
-| Gain at code 15 | 2.32 dB | 14.68 dB |
-| Noise figure at code 0 | 2.20 dB | 2.20 dB |
-| Noise figure at code 15 | 12.01 dB | 3.47 dB |
-| Noise figure at a gain of 14.7 dB | 4.65 dB (between codes 2 and 3) | 3.47 dB (code 15) |
+## 6. Supply
 
-With k = 0.3 the range is limited to about 10 dB, because the steered current returns to the primary, and at the gain that code 15 gives the noise figure is 1.2 dB lower than plain steering reaches at the same gain. The curve flattens at high codes, where the main cascode's partition noise is cancelled in part ("CMOS Variable-Gain Low-Noise Amplifier Adopting Transformer-Based Noise Cancelling Technique for 5G NR FR2 Applications", Section II.B).
+### 6.1 Supply current
 
-![Noise figure against gain for k from 0 to 0.5, model at typical](nf_gain.png)
+The table below gives the supply current from VDD at every code and corner, from the bias bench of the release run (a transient from power-up, read after 450 ns). It holds the core, the drivers and the buffer. The pins' pull-downs draw their current from the pins, about 36 uA from each pin held high, which is not included.
+
+<!-- begin table supply: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table supply -->
+
+### 6.2 Reference current as a mode
+
+IREF sets the bias of M1 and of the buffer's sink. The table below gives the main figures at tt with IREF at 50, 100 and 150 uA, from `make iref-modes` (the rf and tran benches on the extracted blocks, recorded in `doc/iref_tt.csv`, and the two-tone run of Section 7 where it was made). The rows of the specification are stated at 100 uA.
+
+<!-- begin table reference: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table reference -->
 
 ## 7. Linearity
 
-IIP3 at maximum gain was taken from a two-tone run of the extracted core at typical (`make twotone`, `benches/twotone.sp`), with tones at 2.44 and 2.445 GHz and the products read at OUTP with the buffer as its load. The run is too long for CI, so its table is committed as `model/twotone_tt.csv`, and the model bench fits a cubic to it. The tones rise 1 dB/dB and the third-order products 3 dB/dB from -60 to -45 dBm per tone, and those four powers give an IIP3 of -20.8 dBm (available power per tone). Above -45 dBm higher orders bend the products. The stretch row of -12 dBm is missed. The core has a voltage gain of about 20 from the source to OUTP, and that swing sits on the cascodes and on M1's drain. A larger IIP3 needs less gain to OUTP, which lets the tank's and the buffer's noise weigh more at code 15 and so raises the noise-figure rise; no change was made for the stretch row.
+<!-- begin table linearity: generated by make tables (measure/tables.py), do not edit -->
+<!-- end table linearity -->
 
-## 8. Model
+## 8. Noise figure against gain
 
-`model/vglna.va` is the amplifier's small-signal equivalent circuit in Verilog-A, compiled with OpenVAF. It holds the input series loop (Lg and Ldeg with their losses, Cgs, gm1), node X with the cascodes' conductance gx and the split 1/(1 + alpha) and alpha/(1 + alpha) into OUTP and OUTS, the transformer with its signed k, the admittance of the core and buffer at the two drains, the buffer's gain and output impedance, and the thermal noise of M1, the cascodes' partition, the losses and the buffer. The model is for AC and noise analyses only.
+The noise figure against gain below comes from the Verilog-A model of Section 9 with the cards of the typical corner, run by `make sweep` (`benches/model_sweep.sp`); the lines are the model's, one curve a value of k from 0 to 0.5, each over the 32 codes. The points are the transistors at k = 0.3, from the rf bench of the release run at tt. k = 0 leaves the secondary as a load only, which is plain current steering into the supply.
 
-The model bench of the sign-off (`measure/model.py`) fits one card per gain code at each corner from four block testbenches at that corner: the coils alone (`benches/block_coils.sp`), the input stage with its coils loaded by the cascodes with their drains at the supply, which gives the input impedance, the drain currents and their noise at every code (`benches/block_input.sp`), the impedance matrix at OUTP and OUTS of the extracted core with its input terminated and the buffer attached (`benches/block_tank.sp`), and the buffer (`benches/block_buffer.sp`). The whole amplifier's S21 is never fitted; the bench runs it (`benches/model_amp.sp`) beside the model (`benches/model_va.sp`) at codes 0 and 15 and compares them. k is fitted with its sign from the transimpedance between OUTS and OUTP over all codes, and each code gets its own fit of the drains' admittance from 2.2 to 3.0 GHz, so that the tank's peak and Q are held at ff, where the band lies on its skirt.
+![Noise figure against gain: model curves for k from 0 to 0.5 and transistor points](nf_gain.png)
 
-The table below gives the model's agreement at each corner from the same release run. The row model_s21 holds the greatest error over 2.40 to 2.48 GHz at code 0 to 0.5 dB, and model_k_fit holds the fitted k between 0.2 and 0.4; a transformer wound the wrong way gives a negative k and fails it. The tank errors compare the model's code-0 impedance at OUTP with the testbench's. The last two columns set the transistors' range and noise-figure rise beside the model's own.
+## 9. Model
+
+`model/vglna.va` is the amplifier's small-signal equivalent circuit in Verilog-A, compiled with OpenVAF. It holds the input series loop with the bias feed and M1's Cgd to X, node X with the cascodes' conductance and the split alpha/(1 + alpha) into OUTS, the reverse path from the drains into X, the transformer with its signed k, the phase network on OUTS, the admittance of the core and buffer at the two drains, the buffer's gain and output impedance, and the noise of M1, of the cascodes on each side of the split, of the coils, of the resistors and of the buffer. M1's drain noise and the cascodes' channel noise take one coefficient each per corner, so the partition noise and its cancelling follow alpha and k. The model is for AC and noise analyses only.
+
+The model bench of the sign-off (`measure/model.py`) fits one card per gain code at each corner from four block testbenches at that corner (the coils, the input stage with its coils and drains driven in turn, the drains' impedance matrix of the extracted core with the buffer attached, and the buffer), and runs the model beside the whole amplifier at codes 0 and 31. At tt it also runs the amplifier with its coils at k = 0.15 and 0.45 beside cards with only k changed. The table below gives the model's agreement at each corner from the release run.
 
 <!-- begin table model: generated by make tables (measure/tables.py), do not edit -->
-
-| Corner | Greatest S21 error (dB) | At 2.40 GHz (dB) | At 2.48 GHz (dB) | Tank peak error (%) | Tank Q error (%) | k_fit | Range, amplifier / model (dB) | NF rise, amplifier / model (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.078 | +0.078 | +0.062 | -0.042 | +1.43 | 0.314 | 9.81 / 9.84 | 1.09 / 1.17 |
-| ss_hot | 0.091 | +0.091 | +0.081 | -0.011 | +1.37 | 0.310 | 9.01 / 9.06 | 1.24 / 1.32 |
-| ss_cold | 0.085 | +0.085 | +0.084 | -0.005 | +1.44 | 0.311 | 9.85 / 9.90 | 0.88 / 0.93 |
-| ff_hot | 0.062 | +0.062 | +0.026 | -0.066 | -0.48 | 0.322 | 9.41 / 9.39 | 1.22 / 1.30 |
-| ff_cold | 0.057 | +0.057 | +0.024 | -0.086 | -0.50 | 0.325 | 9.99 / 9.96 | 0.73 / 0.78 |
-
 <!-- end table model -->
 
-The cards of the typical corner are committed as `model/vglna_tt.inc` (generated by `make model-cards`), one `.model vglna_cNN vglna_model` per code. The model can be used in an ngspice deck as follows. The vdd pin is the coils' AC ground and carries no current.
+The cards of the typical corner are committed as `model/vglna_tt.inc` (generated by `make model-cards`), one `.model vglna_cNN vglna_model` per code. `model/example.sp` is a deck that runs as written from the project's root after `openvaf model/vglna.va -o build/model/vglna.osdi`: it places the cards of codes 0 and 31 between 50 ohm ports and prints S21 at 2.44 GHz and the range. A test of the project runs it on every landing and checks both codes within 0.1 dB of the cards' own figures. Cards of another corner are written by `signoff sim signoff/vglna.toml model --corner NAME` into its run folder (`vglna_params.inc`).
 
-```
-* compile once:  openvaf model/vglna.va -o vglna.osdi
-.include model/vglna_tt.inc
-VDD   vdd  0  1.8
-NLNA  rfin  rfout  vdd  0  vglna_c00          $ code 0, maximum gain
-.control
-pre_osdi vglna.osdi
-ac lin 81 2.40e9 2.48e9
-.endc
-```
+`make touchstone` writes one Touchstone file per gain code, `build/touchstone/vglna_cNN.s2p` (50 ohm), from the rf bench at tt on the extracted blocks: the wide sweep from 0.1 to 10 GHz with the band sweep's 5 MHz points from 2.0 to 2.9 GHz in its place. A test checks that a file's S21 at 2.44 GHz matches the bench's within 0.05 dB.
 
-Cards of another corner are written by `signoff sim signoff/vglna.toml model --corner NAME` into its run folder (`vglna_params.inc`).
+## 10. Layout
 
-## 9. Layout
-
-The core is drawn by `layout/vglna_core.py` (klayout.db) and measures 146 by 90 um. The cascode row holds M2's two fingers at its centre and the 30 steering fingers in a mirrored, interleaved order, with a dummy at each end; M1's 40 fingers lie below it. The MIMs for the gate decoupling, C_P, Cin and the bias fill the rest. The configuration `signoff/vglna_core.toml` checks the core alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, and an LVS match of 61 devices. The picture is drawn from the GDS by `measure/plots.py`; the coils are not part of the core.
+The core is drawn by `layout/vglna_core.py` (klayout.db). The cascode row holds M2's two fingers at its centre on one OUTP strip, the B0 unit beside them, and the other 30 units mirrored about the centre in an interleaved order, with a dummy at each end. M1's 40 fingers lie below the row. The gate MIMs, C_P, the trims and the phase network fill the bands above and below. The configuration `signoff/vglna_core.toml` checks the core alone with zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match. The pictures are drawn from the GDS files by `measure/plots.py`.
 
 ![vglna_core layout](vglna_core.png)
+
+![vglna_core cascode row](vglna_core_row.png)
+
+![vglna_gates layout](vglna_gates.png)
+
+![vglna_buffer layout](vglna_buffer.png)
