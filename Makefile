@@ -134,6 +134,7 @@ test: layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run signoff/vglna_core.toml || status=1; \
+	signoff run signoff/vglna_gates.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
