@@ -99,8 +99,8 @@ The findings of round 1 and what covers them are listed in the table below.
      - minor
      - Rows of the project's own on the smallest step, at least 0.03 dB, at
        every corner and under mismatch (see DR-18).
-     - faults: the planted dead-LSB patch is caught by row smallest_step
-       (0 dB at every corner).
+     - faults: the planted stuck-LSB patch (bit 0's driver input tied high
+       in the schematic and the layout) is caught by row smallest_step.
    * - DR-9
      - An open gain pin leaves its first inverter near its trip point.
      - minor
@@ -205,8 +205,10 @@ The findings of round 2 and what covers them are listed in the table below.
        project's goals on the smallest step became rows of its own
        configuration (smallest_step, smallest_step_mismatch, at least
        0.03 dB, every corner, 30 samples each).
-     - faults: dead_lsb caught by smallest_step (0 dB). Healthy least step
-       0.086 dB (rf) and 0.081 dB under mismatch (ss_cold).
+     - faults: stuck_lsb caught by smallest_step (0 dB); it replaced the
+       dead-LSB patch once the drivers were drawn. Healthy least step
+       0.086 dB (rf) and 0.081 dB under mismatch (ss_cold) in the first
+       release.
    * - DR-19
      - Range across the band, phase over the codes and the step table are
        not in any row.
@@ -260,7 +262,7 @@ Each one held for the plan.
      - minor
      - The smallest-step rows of DR-18, at 0.03 dB rather than the 0.02 dB
        suggested, with the dead-LSB fault planted in the gate drivers.
-     - faults: dead_lsb caught by smallest_step.
+     - faults: stuck_lsb caught by smallest_step.
 
 4. Schematic against the extracted core
 =======================================
