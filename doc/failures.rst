@@ -316,3 +316,24 @@ Fix: the tank testbench sweeps 1.2 to 4.4 GHz at the same 5 MHz step; the fit
 band stays 2.2 to 3.0 GHz. The model's S21 error at tt and ff_cold moved by
 less than 0.001 dB, and all four faults are caught (``signoff run
 signoff/vglna.toml --only faults``).
+
+15. Wiring on the drivers' slow nodes raised the code-step excursion
+====================================================================
+
+The first drawing of the gain-bit drivers gave an envelope excursion of
+0.84 dB on the 7-to-8 step at tt and 1.18 dB at ss_hot (``signoff sim`` of the
+dynamic bench with the drivers' layout, against 0.63 and 1.10 dB with the
+schematic). The first-stage outputs (NB) are slow by design, and the pin, the
+inverted node NC and the gate line each couple into NB. With every signal
+capacitance of the extraction removed the excursion returned to 0.78 dB at
+tt, and with only the NB capacitances removed to 0.78 dB as well, so the NB
+wiring (5.1 fF on NB0) was the whole cause.
+
+Fix: the devices of each row stand against the routing channel instead of
+their taps, NB takes its own track nearest the PMOS, and the output stage's
+head and pull-up stand at one end, so NB's track is about 3 um long (3.8 fF
+on NB0, 10.3 fF on NB4). The excursion is 0.78 dB at tt and 1.15 dB at
+ss_hot with the drawn drivers, against 0.78 and 1.10 dB with the schematic.
+Bringing ss_hot back would need the drivers' widths trimmed again on the
+extraction; the drivers are to be replaced by one driver a unit, so they
+were not.
