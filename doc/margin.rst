@@ -634,3 +634,235 @@ sources, the level with every trim off the tank and the code-16 units on lies
 0.76 dB below code 16 at tt, 1.01 dB at ss_hot, 0.98 dB at ss_cold and 0.50
 to 0.53 dB at ff, and the envelope follows such a level within about 1 ns,
 so driver timing alone cannot bring the ss corners under 1 dB.
+
+11. Linearity: where the third-order products arise
+===================================================
+
+The IIP3 stretch row asks for at least -12 dBm at code 0, read at OUTP. The
+two-tone bench (``benches/twotone.sp``, ``make twotone``) drives two tones of
+equal available power at 2.44 and 2.45 GHz and records the tones and both
+third-order products at G, X, OUTP and RFOUT, at codes 0 and 31, from -50 to
+-30 dBm per tone in 5 dB steps. Each node's IIP3 is the input power at which
+a cubic fitted to that node meets its own products, fitted only over the
+lowest powers where the tones rise 1 dB/dB (within 0.1) and the products
+3 dB/dB (within 0.5) and where the products stand at least 20 dB above the
+numerical floor. The earlier record used a spacing of 5 MHz. At 10 MHz the
+committed circuit gave -16.03 dBm at OUTP, against -15.9 dBm in that record,
+so the spacing hardly moves the figure.
+
+The table below gives the amplitudes at -40 dBm per tone on the extracted
+core at tt before the change of Section 12 (the second generation as
+committed) and after it. IM3 is the mean of the two products, and both are
+peak amplitudes in dBV.
+
+========  ======  =============  =============  =============  =============
+Code      Node    Tone before    IM3 before     Tone after     IM3 after
+========  ======  =============  =============  =============  =============
+0         G       -37.72         -104.00        -37.70         -116.13
+0         X       -33.38         -93.26         -33.41         -103.89
+0         OUTP    -20.47         -68.49         -20.52         -79.66
+0         RFOUT   -28.27         -57.22         -25.44         -71.36
+31        G       -35.86         -121.02        -35.86         -121.12
+31        X       -43.50         -111.40        -43.51         -111.76
+31        OUTP    -30.88         -99.32         -30.91         -98.67
+31        RFOUT   -37.86         -88.73         -35.71         -97.65
+========  ======  =============  =============  =============  =============
+
+The IIP3 of each node from the same runs is given in the table below, with
+the number of powers fitted. At code 31 the products at G lie within 20 dB
+of the floor up to -45 dBm and bend between -40 and -35 dBm, so no cubic is
+fitted there after the change.
+
+========  ======  ==================  ==================
+Code      Node    Before (dBm, fit)   After (dBm, fit)
+========  ======  ==================  ==================
+0         G       -6.84 (3)           -0.96 (4)
+0         X       -10.06 (3)          -4.94 (5)
+0         OUTP    -16.03 (3)          -10.47 (5)
+0         RFOUT   -24.52 (2)          -16.69 (3)
+31        G       1.91 (2)
+31        X       -6.05 (5)           -5.82 (5)
+31        OUTP    -5.79 (5)           -6.08 (5)
+31        RFOUT   -14.53 (4)          -9.03 (5)
+========  ======  ==================  ==================
+
+At code 0 the products arise in the test buffer and travel back through the
+core. The follower's current into the 50 ohm port is 0.77 mA peak per tone
+at -40 dBm, so the two tones together exceed its 1.33 mA of bias at their
+envelope peaks, and the distorted gate-source voltage drives IM3 current
+through its gate capacitance into the tank. In a diagnostic copy with the
+RFOUT port at 10 kohm (-40 dBm, code 0), the products fell by 23.6 dB at
+OUTP, 27.0 dB at X and 16.5 dB at G, to -92.1, -120.3 and -120.5 dBV. The
+core alone therefore gives about -5 dBm at OUTP at code 0. With the buffer
+of Section 12 the products at OUTP still lie 12 dB above that level, so the
+buffer remains the larger source at code 0.
+
+At code 31 the IIP3 at X and at OUTP agree within 0.3 dB and did not move
+with the buffer, so those products arise in the core at X, where 31 steering
+cascodes share M1's current. The gain to OUTP is 10 dB lower there, which
+keeps the buffer's share small, and the products at RFOUT fell by 9 dB with
+the new buffer.
+
+12. Test buffer for linearity: three attempts
+=============================================
+
+The buffer was sized for IIP3 at OUTP, within the 4 mA that the
+architecture allows for the buffer and the 22 mW supply-power row, keeping
+every binding row and margin aim at the five corners. Three attempts were
+recorded, each run through ``rf`` at every corner and ``tran`` and the
+two-tone bench at tt on the extracted core. The sink's mirror still copies
+MB1 through the buffer's own MB2, and only the follower and the sink were
+resized. The attempts are listed in the table below.
+
+=========  ====================  ============  =============
+Attempt    Follower, sink        Sink (mA)     Buffer (mA)
+=========  ====================  ============  =============
+Before     24 x 5 um, 15 x MB3   1.33          1.61
+1          24 x 5 um, 36 x MB3   3.17          3.45
+2          24 x 5 um, 40 x MB3   3.52          3.80
+3 (kept)   26 x 5 um, 40 x MB3   3.52          3.80
+=========  ====================  ============  =============
+
+The currents are the buffer alone from VDD at 1.8 V and 27 C at tt, its
+output into 50 ohm and OUTP held at VDD. With attempt 3 the buffer draws
+3.78 mA at ss and 3.82 mA at ff at 1.8 V and 27 C, and 4.13 mA at ff_hot
+(1.98 V, 85 C). The figures at tt that the rf bench does not print are given
+in the table below. Power and tone gain are those of ``tran``, and IIP3 is
+read at OUTP and RFOUT.
+
+=======  ======  ======  ===========  ===========  ===========  ===========
+Attempt  Power   Tone    IIP3 OUTP    IIP3 RFOUT   IIP3 OUTP    IIP3 RFOUT
+         (mW)    gain    code 0       code 0       code 31      code 31
+                 (dB)    (dBm)        (dBm)        (dBm)        (dBm)
+=======  ======  ======  ===========  ===========  ===========  ===========
+Before   9.91    22.54   -16.03       -24.52       -5.79        -14.53
+1        13.22   24.25   -10.48       -17.34       -6.07        -9.37
+2        13.85   24.37   -9.69        -16.77       -6.14        -8.92
+3        13.85   24.67   -10.47       -16.69       -6.08        -9.03
+=======  ======  ======  ===========  ===========  ===========  ===========
+
+The tables below give the rf bench at every corner (Spread is the phase
+spread of S21 over the codes at 2.44 GHz, and Peak the code-0 peak of S21).
+
+Before:
+
+========  =====  =====  ====  =====  ======  ====  ======  ========
+Corner    S21    Range  NF    Rise   S11     K     Spread  Peak
+          (dB)   (dB)   (dB)  (dB)   (dB)          (deg)   (GHz)
+========  =====  =====  ====  =====  ======  ====  ======  ========
+tt        22.08  10.37  2.73  0.933  -11.44  11.5  7.60    2.636
+ss_hot    21.73  9.38   3.28  0.922  -11.71  16.8  14.04   2.493
+ss_cold   25.06  10.31  2.14  0.556  -10.68  12.7  10.95   2.490
+ff_hot    19.56  10.31  3.23  1.326  -12.21  10.1  14.27   2.817
+ff_cold   23.04  10.85  2.14  0.774  -10.19  7.7   14.43   2.832
+========  =====  =====  ====  =====  ======  ====  ======  ========
+
+Attempt 1 raised the sink from 15 to 36 copies of MB3. IIP3 at OUTP rose by
+5.5 dB, and the higher follower transconductance raised S21 by 1.4 to
+2.0 dB and lowered the rise at every corner. Its input capacitance fell by
+7.6 fF (100.6 to 93.0 fF), which lifted the tank by 0.7 percent. The phase
+spread widened by 0.2 to 0.4 degrees at tt and the ff corners and narrowed
+by about 1 degree at the ss corners.
+
+========  =====  =====  ====  =====  ======  ====  ======  ========
+Corner    S21    Range  NF    Rise   S11     K     Spread  Peak
+          (dB)   (dB)   (dB)  (dB)   (dB)          (deg)   (GHz)
+========  =====  =====  ====  =====  ======  ====  ======  ========
+tt        23.76  10.38  2.72  0.881  -11.50  10.9  7.99    2.654
+ss_hot    23.72  9.48   3.27  0.866  -11.69  16.0  13.08   2.506
+ss_cold   26.77  10.40  2.13  0.531  -10.64  12.2  9.97    2.504
+ff_hot    21.27  10.30  3.22  1.237  -12.28  9.5   14.46   2.839
+ff_cold   24.39  10.84  2.14  0.742  -10.25  7.4   14.62   2.853
+========  =====  =====  ====  =====  ======  ====  ======  ========
+
+Attempt 2 took the sink to 40 copies, which brings the buffer to 3.80 mA at
+tt. It gave the highest IIP3 at OUTP (-9.69 dBm) and kept the tank where
+attempt 1 put it.
+
+========  =====  =====  ====  =====  ======  ====  ======  ========
+Corner    S21    Range  NF    Rise   S11     K     Spread  Peak
+          (dB)   (dB)   (dB)  (dB)   (dB)          (deg)   (GHz)
+========  =====  =====  ====  =====  ======  ====  ======  ========
+tt        23.89  10.38  2.72  0.877  -11.50  10.8  8.03    2.655
+ss_hot    23.87  9.49   3.27  0.862  -11.69  15.9  13.00   2.507
+ss_cold   26.90  10.40  2.13  0.529  -10.63  12.1  9.89    2.505
+ff_hot    21.40  10.30  3.22  1.231  -12.28  9.5   14.47   2.840
+ff_cold   24.48  10.84  2.14  0.740  -10.26  7.3   14.63   2.855
+========  =====  =====  ====  =====  ======  ====  ======  ========
+
+Attempt 3 widened the follower to 26 fingers, which returns its input
+capacitance to 99.1 fF and the tank to within 0.25 percent of where it was
+before. It gave the lowest rise and the highest S21 of the three at every
+corner, and a phase spread within 0.25 degrees of its value before the
+change at every corner, at 0.8 dB less IIP3 than attempt 2. It was kept.
+
+========  =====  =====  ====  =====  ======  ====  ======  ========
+Corner    S21    Range  NF    Rise   S11     K     Spread  Peak
+          (dB)   (dB)   (dB)  (dB)   (dB)          (deg)   (GHz)
+========  =====  =====  ====  =====  ======  ====  ======  ========
+tt        24.18  10.38  2.72  0.864  -11.44  10.1  7.70    2.642
+ss_hot    24.14  9.44   3.27  0.851  -11.70  14.8  13.82   2.498
+ss_cold   27.17  10.35  2.13  0.523  -10.64  11.3  10.72   2.495
+ff_hot    21.68  10.32  3.21  1.208  -12.21  8.8   14.30   2.823
+ff_cold   24.74  10.85  2.14  0.729  -10.19  6.8   14.46   2.836
+========  =====  =====  ====  =====  ======  ====  ======  ========
+
+Every binding row and every margin aim holds for all three attempts, with a
+least range of 9.44 dB (ss_hot), a greatest rise of 1.208 dB (ff_hot) and a
+greatest S11 of -10.19 dB (ff_cold) for attempt 3. The rise at tt falls from
+0.933 to 0.864 dB against the 1.0 dB stretch row. In the noise tables of the
+rf bench at tt, the buffer's devices give 7.7 percent of the added output
+noise at code 31 before and 6.2 percent after, the follower 3.8 and
+2.8 percent, so the rise falls with the follower's transconductance.
+
+Diagnostic copies were run before the attempts, each at -40 dBm per tone
+and code 0, with IIP3 at OUTP estimated from that one power. A 1 pF DC block
+in place of 9.8 pF, with the sink as it was, raised the products at OUTP by
+1.6 dB. With the sink at 36 copies of MB3, the follower's width moved IIP3
+as the table below gives against 24 x 5 um (-10.4 dBm). The input
+capacitance is that of the buffer alone at 2.44 GHz into 50 ohm.
+
+==========================  ===========  ===============
+Follower                    IIP3 (dB)    Input cap (fF)
+==========================  ===========  ===============
+32 x 5 um                   -3.1         120.1
+20 x 5 um at L = 0.18 um    +0.9         90.6
+16 x 5 um at L = 0.25 um    +2.5         97.5
+16 x 5 um                   +4.1         65.5
+==========================  ===========  ===============
+
+A narrower follower runs further into strong inversion, where its
+gate-source voltage bends less for the same current swing. Its lower
+transconductance adds noise at code 31, however, and 16 x 5 um at
+L = 0.25 um gave a rise of 1.010 dB at tt in the rf bench. The follower's
+width therefore trades IIP3 against the rise, and the narrow widths at
+L = 0.15 um also lift the tank.
+
+13. Compression
+===============
+
+The compression bench (``benches/compression.sp``, ``make compression``)
+drives one tone at 2.44 GHz at -40 dBm and from -30 to -12 dBm in 2 dB steps,
+at codes 0 and 31, with the buffer of Section 12. Each power runs from the
+operating point for 58 ns and is read over the next ten periods. The input
+1 dB compression point (P1dB) is the available power at which the gain from
+the source EMF to the node has fallen by 1 dB from its value at -40 dBm,
+interpolated in dB between the two powers that bracket it. The results at
+tt on the extracted core are given in the table below, with the gain at
+-40 dBm (6.02 dB less than S21 at RFOUT). The table of every power is
+``doc/compression_tt.csv``.
+
+========  ======  ===========  ===========
+Code      Node    Gain (dB)    P1dB (dBm)
+========  ======  ===========  ===========
+0         OUTP    23.40        -15.87
+0         RFOUT   18.57        -27.78
+31        OUTP    13.01        -13.68
+31        RFOUT   8.22         -18.87
+========  ======  ===========  ===========
+
+The buffer compresses first. Its output levels off near 0.28 V peak
+(5.7 mA into 50 ohm, against 3.5 mA in the sink), so RFOUT compresses 12 dB
+below OUTP at code 0 and 5 dB below it at code 31.
+OUTP itself holds its gain within 0.1 dB up to -22 dBm at code 0, where it
+swings 0.74 V peak.
