@@ -17,7 +17,7 @@ from .noise import noise_figure_at, read_code_noise, read_noise
 from .rf import gain_db_at
 from .spicerun import ROOT, prepare_deck, run_ngspice, signoff_environment
 from .twoport import read_two_port
-from .twotone import read_table_file
+from .twotone import node_iip3_dbm
 from .wrdata import read_table
 
 ENDS = (0, LAST_CODE)
@@ -213,44 +213,6 @@ def tank_check(frequency, z_matrix, coils, k, admittance, drive):
 
 
 # -----------------------------------------------------------------------------
-# IIP3 from the recorded two-tone run
-# -----------------------------------------------------------------------------
-
-def small_signal_points(power, tone, third, tolerance=0.5):
-    """How many of the lowest powers keep slopes of 1 and 3 dB/dB."""
-    count = 1
-    for index in range(1, power.size):
-        step = power[index] - power[index - 1]
-        tone_slope = 20 * np.log10(tone[index] / tone[index - 1]) / step
-        third_slope = 20 * np.log10(third[index] / third[index - 1]) / step
-        if abs(tone_slope - 1) > 0.1 or abs(third_slope - 3) > tolerance:
-            break
-        count += 1
-    if count < 2:
-        raise MeasureError("the two lowest powers do not give slopes of 1 and 3")
-    return count
-
-
-def iip3_dbm(table, source=50.0):
-    """IIP3 (available power per tone) from a cubic a1 v + a3 v^3 fitted to the tones.
-
-    Only the lowest powers, where the tones rise 1 dB/dB and the third-order
-    products 3 dB/dB, are fitted; above them higher orders bend the products.
-    """
-    order = np.argsort(table[:, 0])
-    power, tone = table[order, 0], table[order, 1]
-    third = np.mean(table[order, 2:4], axis=1)
-    if np.any(tone <= 0) or np.any(third <= 0):
-        raise MeasureError("a tone or third-order amplitude is not positive")
-    used = small_signal_points(power, tone, third)
-    amplitude = 2 * np.sqrt(2 * source * 1e-3 * 10 ** (power[:used] / 10))   # EMF of the source
-    a3 = np.exp(np.mean(np.log(third[:used] / (0.75 * amplitude ** 3))))
-    a1 = np.exp(np.mean(np.log((tone[:used] - 2.25 * a3 * amplitude ** 3) / amplitude)))
-    intercept = np.sqrt(4 / 3 * a1 / a3)
-    return float(10 * np.log10((intercept / 2) ** 2 / (2 * source) / 1e-3)), used
-
-
-# -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 
@@ -329,7 +291,9 @@ def model_figures(rundir, header, netlist, corner, temperature):
                              osdi))
         if not TWO_TONE.is_file():
             raise MeasureError(f"missing {TWO_TONE}, the recorded two-tone run (make twotone)")
-        figures["iip3_dbm"], figures["iip3_points"] = iip3_dbm(read_table_file(TWO_TONE))
+        # The cubic is fitted at OUTP, code 0, over the powers whose products
+        # rise 3 dB/dB clear of the numerical floor.
+        figures["iip3_dbm"], figures["iip3_points"] = node_iip3_dbm(TWO_TONE, "outp", 0)
     return figures
 
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError, db20
-from measure.model import iip3_dbm, model_card
+from measure.model import model_card
 from measure.modelfit import (Buffer, Coils, DrainAdmittance, Drive, InputResponses,
                               card_network, card_noise_figure, card_s_parameters, fit_buffer,
                               fit_coils, fit_drive, fit_k, fit_noise, fit_tank, noise_error_db,
@@ -245,39 +245,6 @@ def test_example_deck_against_the_cards(tmp_path):
 # -----------------------------------------------------------------------------
 # IIP3 from the two-tone table
 # -----------------------------------------------------------------------------
-
-def two_tone_table(tmp_path, a1, a3, powers):
-    lines = ["# synthetic two-tone table", "pin_dbm,tone_v,im3_low_v,im3_high_v"]
-    for power in powers:
-        amplitude = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
-        tone = a1 * amplitude + 2.25 * a3 * amplitude ** 3
-        third = 0.75 * a3 * amplitude ** 3
-        lines.append(f"{power},{tone:.9e},{third:.9e},{third:.9e}")
-    path = tmp_path / "twotone.csv"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_iip3_of_a_known_cubic(tmp_path):
-    a1, a3 = 30.0, 2.0e4
-    path = two_tone_table(tmp_path, a1, a3, [-60, -55, -50, -45])
-    intercept = np.sqrt(4 / 3 * a1 / a3)
-    expected = 10 * np.log10((intercept / 2) ** 2 / 100 / 1e-3)
-    iip3, used = iip3_dbm(read_table_file(path))
-    assert iip3 == pytest.approx(expected, abs=0.01)
-    assert used == 4
-
-
-def test_iip3_leaves_out_powers_past_the_cubic(tmp_path):
-    a1, a3 = 30.0, 2.0e4
-    path = two_tone_table(tmp_path, a1, a3, [-60, -55, -50, -45])
-    with open(path, "a") as handle:
-        handle.write("-40,1.3e-1,1.0e-3,1.0e-3\n-35,2.3e-1,1.4e-3,1.5e-3\n")
-    iip3, used = iip3_dbm(read_table_file(path))
-    intercept = np.sqrt(4 / 3 * a1 / a3)
-    assert iip3 == pytest.approx(10 * np.log10((intercept / 2) ** 2 / 100 / 1e-3), abs=0.01)
-    assert used == 4
-
 
 def test_two_tone_table_with_a_word_is_refused(tmp_path):
     path = tmp_path / "twotone.csv"

@@ -7,13 +7,14 @@ import skrf
 
 from measure.common import MeasureError
 from measure.sweep import sweep_rows
-from measure.tables import (COIL_COLUMNS, CORNERS, REFERENCE_COLUMNS, characteristics,
-                            coil_table, headline_table, read_record, read_values,
-                            reference_table, splice, supply_table)
+from measure.tables import (COIL_COLUMNS, COMPRESSION_COLUMNS, CORNERS, REFERENCE_COLUMNS,
+                            characteristics, coil_table, headline_table, linearity_table,
+                            read_record, read_values, reference_table, splice, supply_table)
 from measure.rf import gain_db_at
 from measure.touchstone import write_touchstone
 from measure.twoport import read_two_port
 from test_measure import write_two_port, write_wrdata
+from test_twotone import expected_iip3, write_cubic_table
 
 LIMITS = {"s21": {"min": 9.0, "unit": "dB"}, "gain_range": {"min": 8.0, "unit": "dB"},
           "nf": {"max": 5.0, "unit": "dB"}, "nf_rise": {"max": 1.5, "unit": "dB"},
@@ -208,3 +209,32 @@ def test_supply_and_headline_tables_need_every_figure():
           for corner in CORNERS}
     assert headline_table(rf)[2] == ("| tt | 22.50 | 22.10 | 0.80 | -15.6 | 56.3 | "
                                      "0.620 / 0.610 | 0.080 |")
+
+
+def compression_record(path, curves):
+    lines = ["# synthetic compression record", ",".join(COMPRESSION_COLUMNS)]
+    for (code, node), gains in curves.items():
+        for power, gain in gains:
+            lines.append(f"{code},{node},{power},0.1,{gain}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_linearity_table_reads_both_records(tmp_path):
+    twotone = write_cubic_table(tmp_path / "twotone.csv", 30.0, 2.0e4, [-55, -50, -45, -40])
+    record = compression_record(tmp_path / "compression.csv",
+                                {(0, "outp"): [(-40, 23.4), (-20, 23.0), (-16, 22.4), (-12, 21.4)]})
+    lines = linearity_table(twotone, record, codes=(0,), nodes=("outp",))
+    assert lines[2] == f"|  0 | OUTP | 23.40 | {expected_iip3(30.0, 2.0e4):.1f} | 4 | -16.0 |"
+
+
+def test_linearity_table_needs_every_curve(tmp_path):
+    twotone = write_cubic_table(tmp_path / "twotone.csv", 30.0, 2.0e4, [-55, -50, -45, -40])
+    record = compression_record(tmp_path / "compression.csv",
+                                {(0, "outp"): [(-40, 23.4), (-20, 23.0)]})
+    with pytest.raises(MeasureError, match="less than 1 dB"):
+        linearity_table(twotone, record, codes=(0,), nodes=("outp",))
+    record = compression_record(tmp_path / "compression.csv",
+                                {(0, "rfout"): [(-40, 23.4), (-20, 21.0)]})
+    with pytest.raises(MeasureError, match="no gain curve at outp"):
+        linearity_table(twotone, record, codes=(0,), nodes=("outp",))
