@@ -126,7 +126,12 @@ iref-modes: layout
 	$(call keep_logs,rf,$(SENS)/iref/rf)
 	-signoff sim $(CONFIG) tran --corner tt --at iref_ua=50,100,150
 	$(call keep_logs,tran,$(SENS)/iref/tran)
-	$(PYTHON) -m measure.sensitivity reference doc/iref_tt.csv $(SENS)/iref/rf $(SENS)/iref/tran
+	-signoff sim benches/twotone.toml twotone --corner tt --at iref_ua=50,100,150
+	for run in build/signoff/twotone.sim.twotone/spec/twotone/tt*; do \
+	  mkdir -p $(SENS)/iref/twotone/$$(basename $$run); \
+	  cp $$run/*.log $(SENS)/iref/twotone/$$(basename $$run)/; done
+	$(PYTHON) -m measure.sensitivity reference doc/iref_tt.csv $(SENS)/iref/rf $(SENS)/iref/tran \
+	  $(SENS)/iref/twotone
 	cat doc/iref_tt.csv
 
 # ---- the datasheet's plots from a whole sign-off run and the sweep ----

@@ -10,8 +10,10 @@ vglna twotone: two tones at 2.44 and 2.45 GHz, codes 0 and 31, amplitudes at G, 
 
 * ---- supply and reference ----
 * DC supply, so the transient starts from the operating point
+* iref_ua is set to other values only by the reference-mode target
+.param iref_ua = 100
 VDD   vdd  0  {vdd}
-IREF  vdd  iref  100u
+IREF  vdd  iref  {iref_ua*1u}
 
 * ---- device under test ----
 XDUT  rfin  rfout  b4  b3  b2  b1  b0  iref  vdd  0  vglna

@@ -18,7 +18,7 @@ COILS = {"qlg": "Lg", "qld": "Ldeg", "qlp": "Lpri", "qls": "Lsec"}
 NOMINAL_Q = 10.0
 
 REFERENCE_FIGURES = {"rf": ("s21_2p44_db", "range_db", "nf_db", "nf_rise_db", "s11_db"),
-                     "tran": ("power_mw",)}
+                     "tran": ("power_mw",), "twotone": ("iip3_c00_outp_dbm",)}
 NOMINAL_REFERENCE_UA = 100.0
 
 
@@ -103,9 +103,10 @@ def coil_rows(folders):
 # Reference current
 # -----------------------------------------------------------------------------
 
-def reference_rows(rf_folder, tran_folder, iip3=None):
-    """Rows (iref_ua, figures..., iip3) from rf and tran runs swept in iref_ua."""
-    by_bench = {"rf": run_figures(rf_folder), "tran": run_figures(tran_folder)}
+def reference_rows(rf_folder, tran_folder, twotone_folder):
+    """Rows (iref_ua, figures..., iip3) from rf, tran and two-tone runs swept in iref_ua."""
+    by_bench = {"rf": run_figures(rf_folder), "tran": run_figures(tran_folder),
+                "twotone": run_figures(twotone_folder)}
     currents = set()
     for runs in by_bench.values():
         for key, value in runs:
@@ -122,7 +123,7 @@ def reference_rows(rf_folder, tran_folder, iip3=None):
             if key not in runs:
                 raise MeasureError(f"no {bench} run at IREF = {current:g} uA")
             values += pick(runs[key], names, f"{bench} at {current:g} uA")
-        rows.append((current, *values, (iip3 or {}).get(current, float("nan"))))
+        rows.append((current, *values))
     return rows
 
 
@@ -159,10 +160,12 @@ def main(argv=None):
     coils.add_argument("record", type=Path)
     coils.add_argument("folders", nargs="+",
                        help="PARAMETER=FOLDER, for plain (Q = 10) and qlg qld qlp qls")
-    reference = commands.add_parser("reference", help="rf and tran folders swept in iref_ua")
+    reference = commands.add_parser("reference",
+                                    help="rf, tran and two-tone folders swept in iref_ua")
     reference.add_argument("record", type=Path)
     reference.add_argument("rf", type=Path)
     reference.add_argument("tran", type=Path)
+    reference.add_argument("twotone", type=Path)
     arguments = parser.parse_args(argv)
 
     def body():
@@ -171,10 +174,11 @@ def main(argv=None):
             write_record(arguments.record, "rf at tt with one coil's Q at 7, 10 and 15",
                          "make coil-q", ("coil", "q") + COIL_FIGURES, rows)
         else:
-            rows = reference_rows(arguments.rf, arguments.tran)
-            write_record(arguments.record, "rf and tran at tt with IREF at 50, 100 and 150 uA",
-                         "make iref-modes", ("iref_ua",) + sum(REFERENCE_FIGURES.values(), ())
-                         + ("iip3_dbm",), rows)
+            rows = reference_rows(arguments.rf, arguments.tran, arguments.twotone)
+            write_record(arguments.record,
+                         "rf, tran and two-tone at tt with IREF at 50, 100 and 150 uA",
+                         "make iref-modes", ("iref_ua",) + REFERENCE_FIGURES["rf"]
+                         + REFERENCE_FIGURES["tran"] + ("iip3_dbm",), rows)
         return {"rows": len(rows)}
 
     return run_cli("measure.sensitivity", body)

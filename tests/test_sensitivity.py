@@ -82,18 +82,31 @@ def test_reference_rows(tmp_path):
         write_run(tmp_path / "rf" / f"tt_iref_ua_{current}.0", rf)
         write_run(tmp_path / "tran" / f"tt_iref_ua_{current}.0", {"power_mw": current / 10},
                   log="run.log")
-    rows = reference_rows(tmp_path / "rf", tmp_path / "tran")
+        write_run(tmp_path / "twotone" / f"tt_iref_ua_{current}.0",
+                  {"iip3_c00_outp_dbm": -12 + current / 100, "iip3_c31_outp_dbm": 0.0})
+    rows = reference_rows(tmp_path / "rf", tmp_path / "tran", tmp_path / "twotone")
     assert [row[0] for row in rows] == [50, 100, 150]
     assert rows[0][1] == pytest.approx(21.0) and rows[2][3] == pytest.approx(1.5)
     assert rows[1][6] == pytest.approx(10.0)
+    assert [row[7] for row in rows] == pytest.approx([-11.5, -11.0, -10.5])
 
 
 def test_reference_rows_refuse_a_missing_current(tmp_path):
     write_run(tmp_path / "rf" / "tt_iref_ua_50.0", {"s21_2p44_db": 1, "range_db": 1, "nf_db": 1,
                                                     "nf_rise_db": 1, "s11_db": 1})
     write_run(tmp_path / "tran" / "tt_iref_ua_150.0", {"power_mw": 1})
+    write_run(tmp_path / "twotone" / "tt_iref_ua_50.0", {"iip3_c00_outp_dbm": -11})
     with pytest.raises(MeasureError, match="no tran run at IREF = 50"):
-        reference_rows(tmp_path / "rf", tmp_path / "tran")
+        reference_rows(tmp_path / "rf", tmp_path / "tran", tmp_path / "twotone")
+
+
+def test_reference_rows_need_the_two_tone_figure(tmp_path):
+    for bench, figures in (("rf", {"s21_2p44_db": 1, "range_db": 1, "nf_db": 1,
+                                   "nf_rise_db": 1, "s11_db": 1}),
+                           ("tran", {"power_mw": 1}), ("twotone", {"iip3_c00_rfout_dbm": -17})):
+        write_run(tmp_path / bench / "tt_iref_ua_50.0", figures)
+    with pytest.raises(MeasureError, match="twotone at 50 uA: no iip3_c00_outp_dbm"):
+        reference_rows(tmp_path / "rf", tmp_path / "tran", tmp_path / "twotone")
 
 
 def test_record_and_folder_arguments(tmp_path):
