@@ -9,7 +9,8 @@ The ngspice benches write their vectors with `wrdata` (`wr_singlescale` and `wr_
 | `python3 -m measure.rf RUNDIR [--m2-fingers N]` | rf, codes 00 to 31 | `ac_band_p1_cNN.dat`, `ac_band_p2_cNN.dat`, `ac_wide_p1_cNN.dat`, `ac_wide_p2_cNN.dat`, `noise_cNN.dat`, `ac_outp_c00.dat`, `noise_contrib_cNN.dat` where present |
 | `python3 -m measure.steps RUNDIR` | steps | `ac_c00.dat` to `ac_c31.dat` |
 | `python3 -m measure.tran RUNDIR --vs-peak V --f0 HZ --periods N` | tran | `tran.dat` |
-| `python3 -m measure.twotone RUNDIR --powers=P1,P2,...` | twotone | `twotone_mNN.dat` per power, and writes `twotone.csv` |
+| `python3 -m measure.twotone RUNDIR --codes=C1,C2 --powers=P1,P2,...` | twotone | `twotone_cCC_mNN.dat` per code and power, and writes `twotone.csv` |
+| `python3 -m measure.compression RUNDIR --codes=C1,C2 --powers=P1,P2,...` | compression | `compression_cCC_mNN.dat` per code and power, and writes `compression.csv` |
 | `python3 -m measure.model` | model (a signoff command) | runs its own decks, see Section 5 |
 
 The commands below turn finished runs into the user files and the datasheet.
@@ -20,8 +21,8 @@ The commands below turn finished runs into the user files and the datasheet.
 | `python3 -m measure.touchstone RUNDIR FOLDER` | an rf run folder | `vglna_cNN.s2p` from the wide sweep, with the band sweep's points in its span |
 | `python3 -m measure.plots --rf DIR --sweep CSV --gds DIR --out DIR` | rf corner folders, the sweep, the drawn blocks' GDS files | the datasheet's PNG files |
 | `python3 -m measure.sensitivity coils RECORD plain=DIR qlg=DIR ...` | tt rf folders of `make coil-q` | `doc/coil_q_tt.csv` |
-| `python3 -m measure.sensitivity reference RECORD RF TRAN` | tt rf and tran folders of `make iref-modes` | `doc/iref_tt.csv` |
-| `python3 -m measure.tables SPEC DOCUMENT` | `values.csv` and the rf, bias, dynamic and model folders of a whole sign-off run, and the committed records in `doc/` | the tables between the markers of the document |
+| `python3 -m measure.sensitivity reference RECORD RF TRAN TWOTONE` | tt rf, tran and twotone folders of `make iref-modes` | `doc/iref_tt.csv` |
+| `python3 -m measure.tables SPEC DOCUMENT` | `values.csv` and the rf, bias, dynamic and model folders of a whole sign-off run, the records in `doc/` and `model/twotone_tt.csv` | the tables between the markers of the document |
 
 ## 2. Files
 
@@ -89,9 +90,13 @@ The tran command takes `v(rfout)` over the last `--periods` whole periods of `--
 | `gain_db` | 20 log10(2 A_out / vs_peak), the power gain from the available power of the 50 ohm source into the 50 ohm load |
 | `thd_db` | power of harmonics 2 and 3 against the fundamental, floored at -300 dB |
 
-## 4. Two-tone record
+## 4. Two-tone and compression records
 
-The twotone command takes the last 200 ns of `v(xdut.outp)` for each power on a uniform 1 ps grid, which puts the tones (2.44 and 2.445 GHz) and the third-order products (2.435 and 2.45 GHz) on whole bins of the 5 MHz spacing. It prints `tone_mNN_v`, `im3_mNN_v` (mean of the two products), `im3_low_mNN_v`, `im3_high_mNN_v` and `floor_mNN_v`, the largest bin 10 to 20 spacings outside the pair. A product within 20 dB of that floor is an error.
+The twotone command reads the last 100 ns of G, X, OUTP and RFOUT for each code and power, on a uniform 1 ps grid, which puts the tones (2.44 and 2.45 GHz) and the third-order products (2.43 and 2.46 GHz) on whole bins of the 10 MHz spacing. It writes `twotone.csv` with the columns `code`, `node`, `pin_dbm` (available power per tone), `tone_v` (mean of the two tones), `im3_low_v`, `im3_high_v` and `floor_v`, all peak volts. The floor is the largest bin 10 to 20 spacings outside the pair. `make twotone` keeps the table as `model/twotone_tt.csv`.
+
+IIP3 of one node and code comes from a cubic a1 v + a3 v^3 in the source EMF v, fitted only over the lowest run of powers whose tones rise 1 dB/dB (within 0.1) and whose mean products rise 3 dB/dB (within 0.5), with every product at least 20 dB above the floor. It prints `iip3_cCC_NODE_dbm` and the count of powers fitted, `iip3_cCC_NODE_points`. OUTP and RFOUT must give a fit at every code; G and X print only where they can be fitted, because their products can sit in the floor at every power.
+
+The compression command reads the last 10 periods of the single 2.44 GHz tone at OUTP and RFOUT and writes `compression.csv` with the columns `code`, `node`, `pin_dbm`, `tone_v` and `gain_db`, the gain from the source EMF. The input 1 dB compression point, `p1db_cCC_NODE_dbm`, is where that gain has fallen 1 dB below its value at the lowest power, interpolated in dB between the powers that bracket it. A curve that never falls 1 dB is an error. `make compression` keeps the table as `doc/compression_tt.csv`.
 
 ## 5. Model
 
