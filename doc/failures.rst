@@ -337,3 +337,23 @@ ss_hot with the drawn drivers, against 0.78 and 1.10 dB with the schematic.
 Bringing ss_hot back would need the drivers' widths trimmed again on the
 extraction; the drivers are to be replaced by one driver a unit, so they
 were not.
+
+16. The first release's IIP3 arose in the test buffer
+=====================================================
+
+The first release's datasheet put its IIP3 at code 0 (-20.8 dBm at OUTP) in
+the core. The two-tone bench read node by node on the extracted five-bit
+core (Changes for margin, Section 11) showed the products at code 0 rising
+from G to X to OUTP to RFOUT, and with the RFOUT port at 10 kohm those at
+OUTP fell by 23.6 dB. The follower's current into the 50 ohm port at the
+tones' envelope peaks exceeded its 1.33 mA of bias, and the distorted
+gate-source voltage drove IM3 current through its gate capacitance back into
+the tank, so the buffer set IIP3 at OUTP and, through X, at G too.
+
+Fix: the follower's sink was raised to 40 copies of MB3 (3.52 mA) and the
+follower widened to 26 x 5 um to hold its input capacitance and the tank
+where they were (Changes for margin, Section 12). IIP3 at OUTP, code 0, rose
+from -16.0 to -10.5 dBm in ``make twotone`` at tt on the extracted core, and
+the buffer now draws 3.80 mA at tt (4.13 mA at ff_hot, above the
+architecture's 4 mA for the buffer). At code 31 the products arise at X in
+the core and did not move.
