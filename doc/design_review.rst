@@ -89,10 +89,15 @@ The findings of round 1 and what covers them are listed in the table below.
    * - DR-7
      - The core's IIP3 is near -18 dBm against the -12 dBm stretch row.
      - minor
-     - None in the circuit; the stretch row is to be printed as missed.
+     - None in the core. The node-by-node two-tone run found the products
+       at code 0 arising in the test buffer, not the core, so the buffer's
+       sink was raised to 3.5 mA and its follower resized (Design failures,
+       note 16).
      - Recorded two-tone run of the extracted core and the model's iip3_dbm.
-       Ran (make twotone, model bench at tt): -20.8 dBm from the four
-       lowest powers, -60 to -45 dBm; the stretch row is printed as missed.
+       Ran on the first release (make twotone, model bench at tt): -20.8 dBm.
+       Ran on the second generation with the resized buffer (make twotone,
+       10 MHz spacing, tt): -10.5 dBm at OUTP, -16.7 dBm at RFOUT at code 0,
+       the stretch row met; -6.1 and -9.0 dBm at code 31.
    * - DR-8
      - A dead LSB gives a step of exactly 0 dB, which passes the monotonic
        row.
