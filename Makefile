@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
-.PHONY: all setup layout gates rf tran steps pins model bias dynamic corners crossings mismatch-ss \
+.PHONY: all setup layout gates buffer rf tran steps pins model bias dynamic corners crossings mismatch-ss \
         model-cards sweep twotone compression touchstone coil-q iref-modes plots tables test clean
 
 all: setup layout rf tran
@@ -14,14 +14,19 @@ all: setup layout rf tran
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ---- drawn core and drivers: build/gds/vglna_core.gds, build/gds/vglna_gates.gds ----
+# ---- drawn core, drivers and buffer: build/gds/vglna_core.gds, vglna_gates.gds, vglna_buffer.gds ----
 layout:
 	$(KLAYOUT_PYTHON) layout/vglna_core.py
 	$(KLAYOUT_PYTHON) layout/vglna_gates.py
+	$(KLAYOUT_PYTHON) layout/vglna_buffer.py
 
 # ---- the drawn drivers' own sign-off ----
 gates: layout
 	signoff run signoff/vglna_gates.toml
+
+# ---- the drawn buffer's own sign-off ----
+buffer: layout
+	signoff run signoff/vglna_buffer.toml
 
 # ---- one bench at typical, results table printed; the benches read the drawn core ----
 # A row missed at tt is printed and named, and the target goes on; a row that
@@ -146,6 +151,7 @@ test: layout
 	@status=0; \
 	signoff run signoff/vglna_core.toml || status=1; \
 	signoff run signoff/vglna_gates.toml || status=1; \
+	signoff run signoff/vglna_buffer.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
