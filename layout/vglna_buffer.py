@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from primitives import TAP_WIDTH, WELL, label, mim, mos_row, nwell, rect, stack, strap, tap_strip, via1
+from primitives import CONTACTED, DIFF_END, TAP_WIDTH, WELL, label, mim, mos_row, nwell, rect, stack, strap, tap_strip, via1
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS  = ROOT / "build" / "gds" / "vglna_buffer.gds"
@@ -36,8 +36,9 @@ CB2_SIZE  = 20.0
 # bottom plate at the right.
 # The follower's 3.5 mA is carried at no more than 1 mA/um on met1 and met2
 # and 2 mA/um on met3 and met4, which are over twice as thick: the VDD and
-# VSS bars over the rows are 3.6 um or more, the SRC bus is 3 um of all four
-# metals, and the supply straps 2.5 um of met3.
+# VSS bars are 1.8 um of met2 and met3 together, the SRC bus 3 um of all four
+# metals and the VDD strap 2.5 um of met3. The bars cover only the lower part
+# of each row, because over the whole row they added about 9 fF to SRC.
 # The dummies are shorted (MP1's at NP, MB3's at VBUF, the sink's at VSS),
 # so LVS drops them and the schematic needs none.
 
@@ -54,11 +55,12 @@ WELL_CLEAR = 0.6      # n-well to the p-tap over it
 NTAP_DROP  = 1.4      # mirror diffusion to the n-tap under it
 COPY_CLEAR = 0.6      # n-well to MB2's diffusion
 BAR        = 0.2      # supply bars inside the diffusion
+SUPPLY_BAR = 2.0      # top of the VDD and VSS bars over the rows
 
 
 def span(fingers, length, dummies=False):
     gates = fingers + 2 * dummies
-    return 0.53 + (gates - 1) * (length + 0.28) + length
+    return 2 * DIFF_END + (gates - 1) * (length + CONTACTED) + length
 
 
 def grid(value):
@@ -118,9 +120,8 @@ def build():
     # ---- VDD: strap, follower drains, mirror sources and n-tap ----
     vdd = rect(top, "met3", MARGIN, 0, MARGIN + STRAP, row_top - BAR)
     label(top, "met3", "VDD", db.DBox(vdd.left, 0, vdd.right, 0.5))
-    drains = strap(top, follower["strips"][0::2], follower_y + BAR, row_top - BAR)
-    stack(top, db.DBox(vdd.left, drains.bottom, vdd.right, drains.top), "met2", "met3")
-    rect(top, "met2", vdd.right, drains.bottom, drains.left, drains.top)
+    drains = strap(top, follower["strips"][0::2], follower_y + BAR, follower_y + SUPPLY_BAR)
+    stack(top, db.DBox(vdd.left, drains.bottom, drains.right, drains.top), "met2", "met3")
 
     strips = mirror["strips"]
     sources = strap(top, [strips[1], strips[3]], mirror_y + BAR, mirror_y + 1.8)
@@ -158,9 +159,9 @@ def build():
     rect(top, "met4", vbuf_stack.left, vbuf_stack.bottom, cb2["top"].left + 1.0, vbuf_stack.top)
 
     # ---- VSS: sink sources, p-tap and MB2's source into XCB2's bottom plate ----
-    sink_sources = strap(top, sink["strips"][0:41:2] + sink["outer"][:1], sink_y + BAR, row_top - BAR)
+    sink_sources = strap(top, sink["strips"][0:41:2] + sink["outer"][:1], sink_y + BAR, sink_y + SUPPLY_BAR)
     stack(top, sink_sources, "met2", "met3")
-    rect(top, "met3", sink_sources.right, sink_sources.bottom, cb2["bottom"].left + 0.5, sink_sources.top)
+    rect(top, "met3", sink_sources.right, sink_sources.bottom, cb2["bottom"].left + 0.5, row_top - BAR)
 
     ptap = tap_strip(top, follower_x, ptap_y, vbuf_stack.right - follower_x, "p")
     tab = stack(top, db.DBox(vbuf_stack.left, ptap_y - 0.2, vbuf_stack.right, ptap_y + TAP_WIDTH + 0.2), "met1", "met3")
