@@ -28,7 +28,7 @@ gates: layout
 buffer: layout
 	signoff run signoff/vglna_buffer.toml
 
-# ---- one bench at typical, results table printed; the benches read the drawn core ----
+# ---- one bench at typical, results table printed; the benches read the drawn blocks ----
 # A row missed at tt is printed and named, and the target goes on; a row that
 # the bench left without a value fails it.
 rf tran steps pins model bias dynamic: layout
