@@ -866,3 +866,53 @@ The buffer compresses first. Its output levels off near 0.28 V peak
 below OUTP at code 0 and 5 dB below it at code 31.
 OUTP itself holds its gain within 0.1 dB up to -22 dBm at code 0, where it
 swings 0.74 V peak.
+
+14. The drawn buffer
+====================
+
+The buffer of Section 12 was drawn (``layout/vglna_buffer.py``) and the whole
+amplifier now runs with the core, the drivers and the buffer extracted
+(capacitance only), with the buffer's estimated wire loads (20 fF on SRC,
+30 fF on RFOUT, 10 fF on VBUF) dropped. The extraction puts 10.0 fF of
+wiring on OUTP, 74 fF on SRC to the AC grounds, 419 fF from SRC to RFOUT
+beside the 9.8 pF block, and 71.5 fF on RFOUT. Before is attempt 3 of
+Section 12 (the buffer from its netlist), and after is the release run
+(``signoff run signoff/vglna.toml --release``).
+
+After:
+
+========  =====  =====  ====  =====  ======  ====  ======  ========
+Corner    S21    Range  NF    Rise   S11     K     Spread  Peak
+          (dB)   (dB)   (dB)  (dB)   (dB)          (deg)   (GHz)
+========  =====  =====  ====  =====  ======  ====  ======  ========
+tt        24.53  10.41  2.72  0.855  -11.30  10.0  7.31    2.619
+ss_hot    24.43  9.31   3.27  0.843  -11.72  14.7  15.63   2.480
+ss_cold   27.46  10.25  2.13  0.518  -10.66  11.2  12.55   2.477
+ff_hot    22.00  10.35  3.21  1.192  -12.06  8.8   13.95   2.792
+ff_cold   25.05  10.89  2.14  0.720  -10.05  6.8   14.09   2.804
+========  =====  =====  ====  =====  ======  ====  ======  ========
+
+The tone gain at tt rose from 24.67 to 25.03 dB and the power at tt stays
+13.85 mW. The OUTP wiring and the follower's drawn junctions lowered the
+code-0 peak by 0.9 percent at tt and 0.7 to 1.7 percent at the other
+corners. S21 rose by 0.3 to 0.35 dB with the peak nearer the band. At the
+ss corners the peak now lies at the band's upper edge, where the phase of
+S21 at 2.44 GHz moves faster with the code, so the spread widened by 1.8 to
+1.9 degrees there and narrowed by 0.4 degrees at tt and ff. The worst spread
+is 15.63 degrees (ss_hot) against 14.46 degrees (ff_cold) before. Every
+binding row and every margin aim still holds, with a least range of
+9.31 dB (ss_hot), a greatest rise of 1.192 dB (ff_hot) and a greatest S11
+of -10.05 dB (ff_cold).
+
+The two-tone and compression records were run again (``make twotone``,
+``make compression``). IIP3 at OUTP, code 0, fell from -10.47 to -11.54 dBm,
+and at RFOUT from -16.69 to -17.30 dBm, still above the -12 dBm stretch
+row at OUTP. The extracted SRC capacitance draws more of the follower's
+current at RF, so its current swing grows for the same output. At code 31
+IIP3 is -6.01 dBm at OUTP and -9.28 dBm at RFOUT. P1dB at code 0 moved from
+-15.87 to -16.5 dBm at OUTP and from -27.78 to -28.3 dBm at RFOUT.
+
+Recentring the tank for the ss corners was not tried. A smaller C_P that
+brings the ss peaks back above the band moves the ff peaks up as well,
+where the spread was the worst before, and the rows of the phase spread
+stand as missed after the three attempts of Section 8.
