@@ -85,7 +85,9 @@ The findings of round 1 and what covers them are listed in the table below.
      - A -50 dBm tone in tran.
      - tran gain against rf S21 at 2.44 GHz (signoff sim, extracted core).
        Ran: ff_cold 25.60 against 25.57 dB, tt 24.85 against 24.79 dB,
-       within 0.5 dB.
+       within 0.5 dB. Ran again in the second generation's release run,
+       with the buffer at 3.5 mA and drawn: ff_cold 25.42 against 25.39 dB,
+       tt 25.03 against 24.98 dB.
    * - DR-7
      - The core's IIP3 is near -18 dBm against the -12 dBm stretch row.
      - minor
@@ -95,9 +97,10 @@ The findings of round 1 and what covers them are listed in the table below.
        note 16).
      - Recorded two-tone run of the extracted core and the model's iip3_dbm.
        Ran on the first release (make twotone, model bench at tt): -20.8 dBm.
-       Ran on the second generation with the resized buffer (make twotone,
-       10 MHz spacing, tt): -10.5 dBm at OUTP, -16.7 dBm at RFOUT at code 0,
-       the stretch row met; -6.1 and -9.0 dBm at code 31.
+       Ran on the second generation with the resized buffer drawn (make
+       twotone, 10 MHz spacing, tt): -11.5 dBm at OUTP, -17.3 dBm at RFOUT
+       at code 0, the stretch row met in the release run; -6.0 and -9.3 dBm
+       at code 31.
    * - DR-8
      - A dead LSB gives a step of exactly 0 dB, which passes the monotonic
        row.

@@ -33,7 +33,7 @@ The blocks are listed in the table below. Every block is one subcircuit in its o
 | Test buffer | `vglna_buffer` | nfet_01v8 source follower (26 x 5 um at L = 0.15 um) over a 3.5 mA sink (40 copies of MB3, 4 um at L = 0.5 um), with its own copy of the reference and PMOS mirror, 9.8 pF output DC block; 3.80 mA at tt |
 | Coils | `vglna_coils` | Lg 15.0 nH, Ldeg 0.12 nH, Lpri 5.0 nH, Lsec 2.6 nH, k = 0.3, each with Q = 10 at 2.44 GHz |
 
-The core (`vglna_core`: input stage, steering cascodes, load and bias), the drivers and the buffer are drawn, and every row runs on their extraction. The coils are ideal inductors with a series resistor, as the specification asks, and stay schematic outside the IP. The top level carries estimated wires between the drawn blocks (10 fF on GM2 and on each gate line, 5 fF on OUTP). The buffer's sink was sized for linearity: at code 0 the third-order products arose in the buffer, not the core, and 3.5 mA instead of 1.3 mA raised IIP3 at OUTP from -16.0 to -10.5 dBm, and to -11.5 dBm with the buffer drawn (Design failures, note 16). The buffer draws 3.78 to 3.82 mA at 1.8 V and 27 C at the process corners, within the architecture's 4 mA, and 4.13 mA at ff_hot (1.98 V, 85 C).
+The core (`vglna_core`: input stage, steering cascodes, load and bias), the drivers and the buffer are drawn, and every row runs on their extraction. The coils are ideal inductors with a series resistor, as the specification asks, and stay schematic outside the IP. The top level carries estimated wires between the drawn blocks (10 fF on GM2 and on each gate line, 5 fF on OUTP). The buffer's sink was sized for linearity: at code 0 the third-order products arose in the buffer, not the core, and 3.5 mA instead of 1.3 mA raised IIP3 at OUTP from -16.0 to -10.5 dBm, which came to -11.5 dBm once the buffer was drawn (Design failures, note 16). The buffer draws 3.78 to 3.82 mA at 1.8 V and 27 C at the process corners, within the architecture's 4 mA, and 4.13 mA at ff_hot (1.98 V, 85 C).
 
 ## 2. Results
 
@@ -142,7 +142,7 @@ The targets below run outside CI and write records that are committed.
 | `make twotone` | two-tone bench at tt, codes 0 and 31, G, X, OUTP and RFOUT | `model/twotone_tt.csv` | about 10 minutes |
 | `make compression` | single-tone power sweep at tt, codes 0 and 31 | `doc/compression_tt.csv` | about 11 minutes |
 | `make coil-q` | rf at tt with each coil's Q at 7, 10 and 15 | `doc/coil_q_tt.csv` | about 5 minutes |
-| `make iref-modes` | rf, tran and two-tone at tt with IREF at 50, 100 and 150 uA | `doc/iref_tt.csv` | about 20 minutes |
+| `make iref-modes` | rf, tran and two-tone at tt with IREF at 50, 100 and 150 uA | `doc/iref_tt.csv` | about 15 minutes |
 | `make model-cards` | the model bench at tt | `model/vglna_tt.inc` | about 5 minutes |
 
 `make crossings` runs rf, tran, model and bias at the four crossings of `benches/crossings.toml`, and `make mismatch-ss` runs the mismatch steps at ss_hot. `make sweep` runs the model with k from 0 to 0.5 into `build/model/sweep.csv`, `make plots` draws the PNG files from a whole sign-off run and the sweep, `make tables` writes the datasheet's tables from that run, and `make touchstone` writes the Touchstone files.
