@@ -353,7 +353,8 @@ the tank, so the buffer set IIP3 at OUTP and, through X, at G too.
 Fix: the follower's sink was raised to 40 copies of MB3 (3.52 mA) and the
 follower widened to 26 x 5 um to hold its input capacitance and the tank
 where they were (Changes for margin, Section 12). IIP3 at OUTP, code 0, rose
-from -16.0 to -10.5 dBm in ``make twotone`` at tt on the extracted core, and
+from -16.0 to -10.5 dBm in ``make twotone`` at tt on the extracted core
+(-11.5 dBm once the buffer was drawn, Changes for margin, Section 14), and
 the buffer now draws 3.80 mA at tt. It stays within the architecture's
 4 mA for the buffer at 1.8 V and 27 C at every process corner (3.78 to
 3.82 mA), the conditions of the power row, but draws 4.13 mA at ff_hot
