@@ -263,3 +263,11 @@ def mim(cell, x, y, width, length, margin=0.2, via_pitch=0.4):
     top = rect(cell, "met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
     cuts(cell, "via3", x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3, 0.2, via_pitch - 0.2)
     return {"box": bottom, "bottom": bottom, "top": top}
+
+
+def write_gds(layout, top, path, root):
+    """Write the block and print its size."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    box = top.dbbox()
+    print(f"{top.name} {box.width():.2f} x {box.height():.2f} um: {path.relative_to(root)}")

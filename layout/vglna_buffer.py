@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from primitives import CONTACTED, DIFF_END, TAP_WIDTH, WELL, label, mim, mos_row, nwell, rect, stack, strap, tap_strip, via1
+from primitives import (CONTACTED, DIFF_END, TAP_WIDTH, WELL, label, mim, mos_row, nwell, rect, stack,
+                        strap, tap_strip, via1, write_gds)
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS  = ROOT / "build" / "gds" / "vglna_buffer.gds"
@@ -182,8 +183,4 @@ def build():
 
 
 if __name__ == "__main__":
-    layout, top = build()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    box = top.dbbox()
-    print(f"vglna_buffer {box.width():.2f} x {box.height():.2f} um: {GDS.relative_to(ROOT)}")
+    write_gds(*build(), GDS, ROOT)

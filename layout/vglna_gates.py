@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from primitives import (DIFF_END, IMPLANT, TAP_WIDTH, WELL, flipped, label, mos_row, nwell, rect, stack,
-                        tap_strip, via1)
+                        tap_strip, via1, write_gds)
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS  = ROOT / "build" / "gds" / "vglna_gates.gds"
@@ -244,8 +244,4 @@ def build():
 
 
 if __name__ == "__main__":
-    layout, top = build()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    box = top.dbbox()
-    print(f"vglna_gates {box.width():.2f} x {box.height():.2f} um: {GDS.relative_to(ROOT)}")
+    write_gds(*build(), GDS, ROOT)
