@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError
 from measure import compression
 from measure.twotone import source_emf
-from test_measure import assert_failed_cleanly
+from test_measure import assert_failed_cleanly, write_wrdata
 
 CODES = (0, 31)
 POWERS = (-50.0, -14.0, -12.0, -10.0, -8.0, -6.0)
@@ -53,16 +53,15 @@ def write_record(folder, code, power, rows=slice(None)):
     time = np.r_[0.0, np.cumsum(steps)]
     time = time[time <= end]
 
-    columns = [time]
+    columns = []
     for node in compression.NODES:
         tone = tone_of(*CUBICS[code][node], power)
         columns.append(DC[node] + tone * np.sin(2 * np.pi * compression.TONE * time + 0.3)
                        + 0.02 * np.exp(-time / 1e-9))
-    lines = [" time            " + "    ".join(compression.NODES.values())]
-    for row in np.column_stack(columns)[rows]:
-        lines.append(" " + " ".join(f"{value:.10e}" for value in row) + " ")
     path = folder / compression.record_name(code, power)
-    path.write_text("\n".join(lines) + "\n")
+    write_wrdata(path, "time", time[rows],
+                 [(name, column[rows]) for name, column in zip(compression.NODES.values(), columns)],
+                 digits=10)
     return path
 
 

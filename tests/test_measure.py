@@ -40,7 +40,7 @@ def simulate(deck, folder):
     return folder
 
 
-def write_wrdata(path, scale_name, scale, vectors):
+def write_wrdata(path, scale_name, scale, vectors, digits=8):
     """Write a table as ngspice wrdata does, complex vectors as two columns."""
     names, columns = [scale_name], [np.asarray(scale, dtype=float)]
     for name, values in vectors:
@@ -53,7 +53,7 @@ def write_wrdata(path, scale_name, scale, vectors):
             columns.append(values.astype(float))
     lines = [" " + " ".join(f"{name:<15}" for name in names)]
     for row in np.column_stack(columns):
-        lines.append(" " + " ".join(f"{value:.8e}" for value in row) + " ")
+        lines.append(" " + " ".join(f"{value:.{digits}e}" for value in row) + " ")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
 from measure import twotone
-from test_measure import assert_failed_cleanly
+from test_measure import assert_failed_cleanly, write_wrdata
 
 CODES = (0, 31)
 POWERS = (-45.0, -40.0)
@@ -57,7 +57,7 @@ def write_record(folder, code, power, im3_scale=1.0, rows=slice(None)):
     time = time[time <= end]
 
     spacing = twotone.TONE_HIGH - twotone.TONE_LOW
-    columns = [time]
+    columns = []
     for node in twotone.NODES:
         tone, third = cubic_amplitudes(*CUBICS[code][node], power)
         low, high = SKEW[0] * third * im3_scale, SKEW[1] * third * im3_scale
@@ -68,11 +68,10 @@ def write_record(folder, code, power, im3_scale=1.0, rows=slice(None)):
                        + high * np.sin(2 * np.pi * (twotone.TONE_HIGH + spacing) * time - 0.7)
                        + 0.05 * np.exp(-time / 5e-9))
 
-    lines = [" time            " + "    ".join(twotone.NODES.values())]
-    for row in np.column_stack(columns)[rows]:
-        lines.append(" " + " ".join(f"{value:.10e}" for value in row) + " ")
     path = folder / twotone.record_name(code, power)
-    path.write_text("\n".join(lines) + "\n")
+    write_wrdata(path, "time", time[rows],
+                 [(name, column[rows]) for name, column in zip(twotone.NODES.values(), columns)],
+                 digits=10)
     return path
 
 
