@@ -110,17 +110,17 @@ touchstone: layout
 SENS := build/sensitivity
 
 define keep_logs
-	for run in $(SIM).$(1)/spec/$(1)/tt*; do \
+	for run in $(1)/tt*; do \
 	  mkdir -p $(2)/$$(basename $$run); cp $$run/*.log $(2)/$$(basename $$run)/; done
 endef
 
 coil-q: layout
 	rm -rf $(SENS)/coils
 	-signoff sim $(CONFIG) rf --corner tt
-	$(call keep_logs,rf,$(SENS)/coils/plain)
+	$(call keep_logs,$(SIM).rf/spec/rf,$(SENS)/coils/plain)
 	for q in qlg qld qlp qls; do \
 	  signoff sim $(CONFIG) rf --corner tt --at $$q=7,15; \
-	  $(call keep_logs,rf,$(SENS)/coils/$$q); done
+	  $(call keep_logs,$(SIM).rf/spec/rf,$(SENS)/coils/$$q); done
 	$(PYTHON) -m measure.sensitivity coils doc/coil_q_tt.csv plain=$(SENS)/coils/plain \
 	  qlg=$(SENS)/coils/qlg qld=$(SENS)/coils/qld qlp=$(SENS)/coils/qlp qls=$(SENS)/coils/qls
 	cat doc/coil_q_tt.csv
@@ -128,13 +128,11 @@ coil-q: layout
 iref-modes: layout
 	rm -rf $(SENS)/iref
 	-signoff sim $(CONFIG) rf --corner tt --at iref_ua=50,100,150
-	$(call keep_logs,rf,$(SENS)/iref/rf)
+	$(call keep_logs,$(SIM).rf/spec/rf,$(SENS)/iref/rf)
 	-signoff sim $(CONFIG) tran --corner tt --at iref_ua=50,100,150
-	$(call keep_logs,tran,$(SENS)/iref/tran)
+	$(call keep_logs,$(SIM).tran/spec/tran,$(SENS)/iref/tran)
 	-signoff sim benches/twotone.toml twotone --corner tt --at iref_ua=50,100,150
-	for run in build/signoff/twotone.sim.twotone/spec/twotone/tt*; do \
-	  mkdir -p $(SENS)/iref/twotone/$$(basename $$run); \
-	  cp $$run/*.log $(SENS)/iref/twotone/$$(basename $$run)/; done
+	$(call keep_logs,build/signoff/twotone.sim.twotone/spec/twotone,$(SENS)/iref/twotone)
 	$(PYTHON) -m measure.sensitivity reference doc/iref_tt.csv $(SENS)/iref/rf $(SENS)/iref/tran \
 	  $(SENS)/iref/twotone
 	cat doc/iref_tt.csv

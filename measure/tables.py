@@ -2,6 +2,7 @@
 # measure/tables.py : datasheet tables from a whole sign-off run
 # =============================================================================
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -235,11 +236,11 @@ def coil_table(path):
 def reference_table(path):
     rows = []
     for row in read_record(path, REFERENCE_COLUMNS):
-        iip3 = row["iip3_dbm"]
+        if not all(isinstance(value, float) and math.isfinite(value) for value in row.values()):
+            raise MeasureError(f"{path}: a figure is not a number at IREF = {row['iref_ua']}")
         rows.append([f"{row['iref_ua']:g}", f"{row['s21_2p44_db']:.2f}", f"{row['range_db']:.2f}",
                      f"{row['nf_db']:.2f}", f"{row['nf_rise_db']:.2f}", f"{row['s11_db']:.1f}",
-                     f"{row['power_mw']:.2f}",
-                     "not run" if isinstance(iip3, str) or iip3 != iip3 else f"{iip3:.1f}"])
+                     f"{row['power_mw']:.2f}", f"{row['iip3_dbm']:.1f}"])
     return grid(["IREF (uA)", "S21 at 2.44 GHz (dB)", "Range (dB)", "NF (dB)", "NF rise (dB)",
                  "S11, greatest (dB)", "Power (mW)", "IIP3 at OUTP (dBm)"], rows)
 

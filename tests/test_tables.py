@@ -186,12 +186,15 @@ def test_read_record_refuses(tmp_path, body, words):
         read_record(path, COIL_COLUMNS)
 
 
-def test_reference_table_marks_an_unrun_iip3(tmp_path):
+def test_reference_table_refuses_a_missing_figure(tmp_path):
     path = tmp_path / "iref.csv"
-    path.write_text(",".join(REFERENCE_COLUMNS) + "\n50,20,10,3,1,-11,8.5,nan\n"
-                    "100,22,10,2.7,0.9,-11.4,9.9,-14.25\n")
+    path.write_text(",".join(REFERENCE_COLUMNS) + "\n50,20,10,3,1,-11,8.5,-13.25\n"
+                    "100,22,10,2.7,0.9,-11.4,9.9,-11.55\n")
     lines = reference_table(path)
-    assert lines[2].endswith("| 8.50 | not run |") and lines[3].endswith("| 9.90 | -14.2 |")
+    assert lines[2].endswith("| 8.50 | -13.2 |") and lines[3].endswith("| 9.90 | -11.6 |")
+    path.write_text(",".join(REFERENCE_COLUMNS) + "\n50,20,10,3,1,-11,8.5,nan\n")
+    with pytest.raises(MeasureError, match="not a number at IREF = 50"):
+        reference_table(path)
 
 
 def test_supply_and_headline_tables_need_every_figure():
