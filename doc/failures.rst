@@ -360,3 +360,17 @@ the buffer now draws 3.80 mA at tt. It stays within the architecture's
 3.82 mA), the conditions of the power row, but draws 4.13 mA at ff_hot
 (1.98 V, 85 C). At code 31 the products arise at X in the core and did not
 move.
+
+17. The drawn buffer lowered the tank and widened the phase spread at ss
+=======================================================================
+
+With the buffer taken from its layout instead of its netlist, the release
+run gave a phase spread of 15.63 degrees at ss_hot and 12.55 at ss_cold,
+against 13.82 and 10.72 degrees before (Changes for margin, Sections 12 and
+14). The 10 fF of wiring on OUTP and the follower's drawn junctions lowered
+the code-0 peak by 0.7 to 1.7 percent, which put the ss peaks at the band's
+upper edge, where the phase of S21 at 2.44 GHz moves fastest with the code.
+
+Fix: none. A smaller C_P would raise the ff peaks as well, where the spread
+was the worst before, and the phase rows stand as missed after their three
+recorded attempts. Every binding row and margin aim still holds.
