@@ -368,7 +368,7 @@ With the buffer taken from its layout instead of its netlist, the release
 run gave a phase spread of 15.63 degrees at ss_hot and 12.55 at ss_cold,
 against 13.82 and 10.72 degrees before (Changes for margin, Sections 12 and
 14). The 10 fF of wiring on OUTP and the follower's drawn junctions lowered
-the code-0 peak by 0.7 to 1.7 percent, which put the ss peaks at the band's
+the code-0 peak by 0.7 to 1.1 percent, which put the ss peaks at the band's
 upper edge, where the phase of S21 at 2.44 GHz moves fastest with the code.
 
 Fix: none. A smaller C_P would raise the ff peaks as well, where the spread

@@ -894,7 +894,7 @@ ff_cold   25.05  10.89  2.14  0.720  -10.05  6.8   14.09   2.804
 
 The tone gain at tt rose from 24.67 to 25.03 dB and the power at tt stays
 13.85 mW. The OUTP wiring and the follower's drawn junctions lowered the
-code-0 peak by 0.9 percent at tt and 0.7 to 1.7 percent at the other
+code-0 peak by 0.9 percent at tt and 0.7 to 1.1 percent at the other
 corners. S21 rose by 0.3 to 0.35 dB with the peak nearer the band. At the
 ss corners the peak now lies at the band's upper edge, where the phase of
 S21 at 2.44 GHz moves faster with the code, so the spread widened by 1.8 to
