@@ -4,6 +4,7 @@ vglna bias: M1 drain current, supply current and headroom over the 32 gain codes
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 .include circuit/vglna_buffer.spice
 .include circuit/vglna.spice

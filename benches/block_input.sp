@@ -9,6 +9,7 @@ vglna block_input: input stage with its coils, cascodes into AC ground, per code
 * reverse path from the drains through X to the input.
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 
 VDD    vdd  0  {vdd}

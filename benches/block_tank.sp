@@ -4,6 +4,7 @@ vglna block_tank: impedance at OUTP and OUTS, input AC-grounded, buffer attached
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 .include circuit/vglna_buffer.spice
 

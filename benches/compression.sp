@@ -4,6 +4,7 @@ vglna compression: one tone at 2.44 GHz swept in power, codes 0 and 31, amplitud
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 .include circuit/vglna_buffer.spice
 .include circuit/vglna.spice

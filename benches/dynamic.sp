@@ -4,6 +4,7 @@ vglna dynamic: gain code stepped under a -50 dBm tone, envelope and gate lines
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 .include circuit/vglna_buffer.spice
 .include circuit/vglna.spice

@@ -4,6 +4,7 @@ vglna tran: power-up, -50 dBm tone at code 0, gain and supply power
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 .include circuit/vglna_buffer.spice
 .include circuit/vglna.spice

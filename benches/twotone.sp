@@ -4,6 +4,7 @@ vglna twotone: two tones at 2.44 and 2.45 GHz, codes 0 and 31, amplitudes at G, 
 * ------------------------------------------------------------------------------
 .include circuit/vglna_core.spice
 .include circuit/vglna_coils.spice
+.include circuit/vglna_decoder.spice
 .include circuit/vglna_gates.spice
 .include circuit/vglna_buffer.spice
 .include circuit/vglna.spice
