@@ -11,9 +11,18 @@ vglna block_tank: impedance at OUTP and OUTS, input AC-grounded, buffer attached
 VDD     vdd  0  {vdd}
 IREF    vdd  iref  100u
 
-XCORE   rfg  s  outp  outs  gm2  gb4  gb3  gb2  gb1  gb0  iref  0  vglna_core
+XCORE   rfg  s  outp  outs  gm2
++ gu30 gu29 gu28 gu27 gu26 gu25 gu24 gu23 gu22 gu21 gu20 gu19 gu18 gu17 gu16 gu15 gu14 gu13 gu12 gu11 gu10 gu09 gu08 gu07 gu06 gu05 gu04 gu03 gu02 gu01 gu00
++ iref  0  vglna_core
 XCOILS  rfin  rfg  s  outp  outs  vdd  0  vglna_coils
-XGATES  b4  b3  b2  b1  b0  gm2  gb4  gb3  gb2  gb1  gb0  vdd  0  vglna_gates
+XDECODER  b4  b3  b2  b1  b0
++ u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u09 u08 u07 u06 u05 u04 u03 u02 u01 u00
++ vdd  0  vglna_decoder
+XGATES  b4  b3  b2  b1  b0
++ u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u09 u08 u07 u06 u05 u04 u03 u02 u01 u00
++ gm2
++ gu30 gu29 gu28 gu27 gu26 gu25 gu24 gu23 gu22 gu21 gu20 gu19 gu18 gu17 gu16 gu15 gu14 gu13 gu12 gu11 gu10 gu09 gu08 gu07 gu06 gu05 gu04 gu03 gu02 gu01 gu00
++ vdd  0  vglna_gates
 XBUFFER outp  iref  rfout  vdd  0  vglna_buffer
 
 * ---- source and load resistances, no drive ----
