@@ -916,3 +916,49 @@ Recentring the tank for the ss corners was not tried. A smaller C_P that
 brings the ss peaks back above the band moves the ff peaks up as well,
 where the spread was the worst before, and the rows of the phase spread
 stand as missed after the three attempts of Section 8.
+
+15. The trims on lines of their own
+===================================
+
+With the gain-code decoder every steering unit has its own gate line, and
+each unit's tank trim now switches on that line instead of sharing a node
+with the other units of its bit. The trims were run again to see whether
+they still earn their place. The rf bench ran at the five corners on the
+netlists of every block (the decoder as standard cells, the drivers, the
+core and the buffer from their schematics), once as built and once with
+the 31 trims and their switches deleted from ``vglna_steer``. Because the
+core's wiring is not in these runs, the figures differ from the extracted
+ones (S11 reads -3.9 to -4.6 dB here against -10 to -12 dB extracted), and
+only the difference between the two columns is read.
+
+With the trims, as built:
+
+========  =====  =====  =====  ======
+Corner    S21    Range  Rise   Spread
+          (dB)   (dB)   (dB)   (deg)
+========  =====  =====  =====  ======
+tt        24.12  11.85  1.019  8.23
+ss_hot    23.99  11.00  1.058  14.89
+ss_cold   27.15  11.87  0.621  12.23
+ff_hot    21.67  11.82  1.407  14.10
+ff_cold   24.87  12.31  0.817  13.80
+========  =====  =====  =====  ======
+
+Without the trims:
+
+========  =====  =====  =====  ======
+Corner    S21    Range  Rise   Spread
+          (dB)   (dB)   (dB)   (deg)
+========  =====  =====  =====  ======
+tt        22.20  10.42  1.029  13.55
+ss_hot    21.43  9.22   1.069  11.19
+ss_cold   24.55  10.03  0.628  11.48
+ff_hot    20.38  10.89  1.420  16.78
+ff_cold   23.60  11.38  0.824  16.40
+========  =====  =====  =====  ======
+
+The trims narrow the spread by 5.3 degrees at tt and by 2.6 to 2.7 degrees
+at ff, and widen it by 3.7 and 0.7 degrees at ss_hot and ss_cold. The worst
+spread over the corners is 14.89 degrees with them against 16.78 without,
+and they add 0.9 to 1.8 dB of range. The trims are kept, one a unit on the
+unit's own line.
