@@ -24,8 +24,9 @@ export SLOW_LIB_FILES    = $(CELL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# Hold repair is kept to plain buffers. The kit's slow models leak about 0.4 uA
-# through the 0.42/0.5 um hvt pfets of dlygate4sd3_1 at ss_hot (pA in every
-# other cell), and the other delay cells have long channels too.
+# Hold repair is kept to plain buffers, so no line lags the others by a delay
+# cell's 0.4 ns. The kit's slow models also leak about 0.4 uA at ss_hot through
+# the 0.42/0.5 um hvt pfets of dlygate4sd3_1, against a few nA for the rest of
+# the decoder.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* \
                          sky130_fd_sc_hd__clkdlybuf4s*
