@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from primitives import mos_row, via1, write_gds
+
 ROOT = Path(__file__).resolve().parents[1]
 GDS  = ROOT / "build" / "gds" / "vglna_core.gds"
 
@@ -187,6 +189,14 @@ def strap(cell, pads, bottom, top):
     return rect(cell, "met2", min(pad.left for pad in pads), bottom, max(pad.right for pad in pads), top)
 
 
+def land(cell, riser, line):
+    """Join a met4 riser to the met2 line it ends on, through a met3 pad."""
+    middle = riser.center().x
+    rect(cell, "met3", middle - 0.3, line.bottom, middle + 0.3, line.top)
+    for cut in ("via2", "via3"):
+        cuts(cell, cut, middle - 0.11, line.bottom + 0.09, middle + 0.11, line.top - 0.09, 0.2, 0.2)
+
+
 # ------------------------------------------------------------------------------
 # Substrate taps
 # ------------------------------------------------------------------------------
@@ -272,33 +282,46 @@ def res_high_po(cell, x, y, length=20.0, width=0.69):
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-# The gate lines run under the top band. Under them at the right, the cascode
-# row stands on the input row inside one tap ring, with C_P and the gate MIM
-# array to its left and Cin and CB1 along the bottom. The secondary's
-# damping sits at the OUTS end of the cascode row, RSN outside the ring and
-# CSN over the row's right half. The top band holds the tank trims and their
-# switches over C_P, and the bottom band the OUTS phase network under the
-# array, reached by a met2 run from the OUTS bar.
+# The gate lines run in a band across the core, one for each steering unit
+# with GM2 on top. Under the band at the right, the cascode row stands on the
+# input row inside one tap ring, with C_P and the gate MIM array to its left
+# and Cin and CB1 along the bottom. The secondary's damping sits at the OUTS
+# end of the cascode row, RSN outside the ring and CSN over the row's right
+# half. Over the band, the trim switches stand on the GM2 line with their
+# trims above them, and the bottom band holds the OUTS phase network under
+# the array, reached by a met2 run from the OUTS bar.
 
 BOTTOM_BAND = 15.0
-TOP_BAND    = 13.5
-CORE_TOP    = BOTTOM_BAND + 91.0
-WIDTH, HEIGHT = 148.5, CORE_TOP + TOP_BAND
+BAND_BOTTOM = BOTTOM_BAND + 84.4      # lower edge of the lowest gate line
+WIDTH       = 158.2
 
-LINES      = ["GB4", "GB3", "GB2", "GB1", "GB0", "GM2"]      # bottom to top
+UNITS      = 31
+LINES      = [f"GU{unit:02d}" for unit in range(UNITS)] + ["GM2"]      # bottom to top
 LINE_WIDTH = 0.6
 LINE_PITCH = 1.0
-LINE_TOP   = CORE_TOP - 1.0
+LINE_TOP   = BAND_BOTTOM + (len(LINES) - 1) * LINE_PITCH + LINE_WIDTH
 
-# Bit of each steering unit outward from M2, the same on both sides; the B0
-# unit stands between M2 and the right side, because a finger between M2's
-# two would share their OUTP strip.
-SIDE_ORDER = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4]
+# Steering units outward from M2 on each side. Units turn on in index order
+# and alternate sides, so the conducting units are centred on M2 at every
+# even code and off it by at most 1.5 finger pitches (at code 1). The right
+# side has the 16th finger and takes the even units; its first finger stands
+# apart from M2's two, because a finger between them would share their OUTP
+# strip. From the left end the row reads 29 27 ... 03 01, M2, 00 02 ... 28 30.
+RIGHT_UNITS = list(range(0, UNITS, 2))
+LEFT_UNITS  = list(range(1, UNITS, 2))
 
-MIM_SIZE   = 12.0
-MIM_PITCH  = 13.0
-ARRAY_LEFT = 1.6
-COLUMNS    = [["GB4"] * 4 + ["GB0"], "GB4", "GB4", "GB4", "GB3", "GB3", "GB2", ["GM2", "GM2", "GB1", "GB1"]]
+# Gate MIMs, top row first in each column. Every MIM has its own met4 riser
+# to its line except the GM2 pair, which is joined and kept in the column
+# nearest M2.
+MIM_SIZE     = 12.0
+ROW_PITCH    = 13.0
+COLUMN_PITCH = 14.2      # 12 um MIM and a channel of three risers
+ARRAY_LEFT   = 2.9       # the first column's channel holds four
+RISER_WIDTH  = 0.4
+RISER_PITCH  = 0.7
+RISER_CLEAR  = 0.4       # to a top plate, which counts as wide metal (m4.5ab)
+ARRAY        = ([LINES[0:5]] + [LINES[5 + 4 * column:9 + 4 * column] for column in range(6)]
+                + [["GM2", "GM2", "GU29", "GU30"]])
 
 M1_WIDTH   = 3.0
 M1_LENGTH  = 0.25
@@ -310,6 +333,7 @@ MB1_GAP    = 0.7      # keeps nsdm.2 between MB1 and the input row
 
 CP_WIDTH   = 13.5     # narrow and tall, so the longer input row fits the core's width
 CP_LENGTH  = 15.48
+CP_TOP     = BAND_BOTTOM + 5.9
 CIN_SIZE   = 40.0
 CB1_SIZE   = 30.0
 RG_LENGTH  = 20.0
@@ -322,11 +346,16 @@ RPH_WIDTH  = 5.73
 CPH_WIDTH, CPH_LENGTH = 57.2, 43.7
 COS_SIZE   = 11.5
 
-# Tank trims: 1 x 1 um MIMs at the capm pitch, and 2 um switches a unit
-TRIM_PITCH = 1.84
-TRIM_COLUMNS = {4: 4, 3: 2, 2: 1, 1: 1, 0: 1}
-SWITCH_WIDTH = 2.0
-TRIM_LEFT  = 98.9     # over the last MIM column and C_P, left of the ring
+# Tank trims: a 2 um switch and a 1 x 1 um MIM a unit. Separate bottom plates
+# keep 1.34 from each other's capm, so the pitch is 2.54 at least.
+SWITCH_WIDTH  = 2.0
+SWITCH_SHIFT  = 0.19     # head off the gate, clear of the source strip's drop
+TRIM_PITCH    = 2.6
+TRIM_CLEAR    = 1.6      # last switch to the ring
+SWITCH_BOTTOM = LINE_TOP + 0.1      # heads land on the GM2 line
+TAP_BOTTOM    = SWITCH_BOTTOM + SWITCH_WIDTH + 0.4
+TRIM_BOTTOM   = TAP_BOTTOM + TAP_WIDTH + 0.125 + 1.0    # 1 um over the tap's psdm
+HEIGHT        = round(TRIM_BOTTOM + 1.6, 1)
 
 # Every met3 off a MIM's own bottom plate keeps 1.34 from its capm (Magic capm.11),
 # and two bottom plates keep 1.2 beyond 0.14 around their capm (capm.2b).
@@ -338,19 +367,19 @@ def build():
     layout.dbu = 0.001
     core = layout.create_cell("vglna_core")
 
-    lines_bottom = LINE_TOP - (len(LINES) - 1) * LINE_PITCH - LINE_WIDTH
+    lines_bottom = BAND_BOTTOM
     cascode_top = lines_bottom - 1.3    # far gate heads end 0.98 above the diffusion
     cascode_bottom = cascode_top - CAS_WIDTH
     m1_top = cascode_bottom - ROW_GAP
     m1_bottom = m1_top - M1_WIDTH
 
     array_top = lines_bottom - MIM_CLEAR
-    array_right = ARRAY_LEFT + (len(COLUMNS) - 1) * MIM_PITCH + MIM_SIZE
-    array_bottom = array_top - 3 * MIM_PITCH - MIM_SIZE
+    array_right = ARRAY_LEFT + (len(ARRAY) - 1) * COLUMN_PITCH + MIM_SIZE
+    array_bottom = array_top - 3 * ROW_PITCH - MIM_SIZE
 
     # ---- C_P ----
     cp_left = array_right + 1.6
-    cp = mim(core, cp_left, CORE_TOP - 0.7 - CP_LENGTH, CP_WIDTH, CP_LENGTH)
+    cp = mim(core, cp_left, CP_TOP - CP_LENGTH, CP_WIDTH, CP_LENGTH)
 
     # ---- input row and MB1 ----
     ring_left = cp_left + CP_WIDTH + 0.7 + TAP_WIDTH
@@ -434,44 +463,44 @@ def build():
     line_right = cas["gates"][-1].right + 0.3
     lines = {}
     for index, net in enumerate(LINES):
-        top = LINE_TOP - (len(LINES) - 1 - index) * LINE_PITCH
-        lines[net] = rect(core, "met2", 0, top - LINE_WIDTH, line_right, top)
-        label(core, "met2", net, db.DBox(0, top - LINE_WIDTH, 0.5, top))
+        bottom = BAND_BOTTOM + index * LINE_PITCH
+        lines[net] = rect(core, "met2", 0, bottom, line_right, bottom + LINE_WIDTH)
+        label(core, "met2", net, db.DBox(0, bottom, 0.5, bottom + LINE_WIDTH))
 
-    gate_nets = ([f"GB{bit}" for bit in reversed(SIDE_ORDER)] + ["GM2", "GM2", "GB0"]
-                 + [f"GB{bit}" for bit in SIDE_ORDER])
+    gate_nets = ([f"GU{unit:02d}" for unit in reversed(LEFT_UNITS)] + ["GM2", "GM2"]
+                 + [f"GU{unit:02d}" for unit in RIGHT_UNITS])
     for head, net in zip(cas["gates"], gate_nets):
         line = lines[net]
         rect(core, "met1", head.left, head.bottom, head.right, line.top)
         cuts(core, "via", head.left + 0.055, line.bottom + 0.085, head.right - 0.055, line.top - 0.085, 0.15, 0.17)
 
     # ---- gate decoupling array ----
-    # A column joins its line by a met4 riser from its top plate. Where the foot
-    # of a column holds another line's MIMs, they rise through the gap on that
-    # column's left: the GB1 pair of the last column, and the one GB0 MIM, a
-    # fifth row under the first column.
+    # The top MIM of a column rises from its top edge. Each lower one reaches
+    # the channel on its column's left by a tab and rises there, the upper rows
+    # nearest the column, so that no riser crosses another.
     plates = []
-    for column, nets in enumerate(COLUMNS):
-        nets = [nets] * 4 if isinstance(nets, str) else nets
-        x = ARRAY_LEFT + column * MIM_PITCH
-        caps = [mim(core, x, array_top - MIM_SIZE - row * MIM_PITCH, MIM_SIZE, MIM_SIZE)
+    for column, nets in enumerate(ARRAY):
+        x = ARRAY_LEFT + column * COLUMN_PITCH
+        caps = [mim(core, x, array_top - MIM_SIZE - row * ROW_PITCH, MIM_SIZE, MIM_SIZE)
                 for row in range(len(nets))]
         plates += [cap["bottom"] for cap in caps]
-        for upper, lower, net, next_net in zip(caps, caps[1:], nets, nets[1:]):
-            if net == next_net:
-                rect(core, "met4", upper["top"].left, lower["top"].top, upper["top"].right, upper["top"].bottom)
-
-        line = lines[nets[0]]
-        rect(core, "met4", x + MIM_SIZE / 2 - 0.5, caps[0]["top"].top, x + MIM_SIZE / 2 + 0.5, line.top)
-        stack(core, db.DBox(x + MIM_SIZE / 2 - 0.5, line.bottom, x + MIM_SIZE / 2 + 0.5, line.top), "met2", "met4")
-        if nets[-1] != nets[0]:
-            line = lines[nets[-1]]
-            gap = x - (MIM_PITCH - MIM_SIZE) / 2
-            riser = rect(core, "met4", gap - 0.2, caps[-1]["top"].bottom, gap + 0.2, line.top)
-            for cap, net in zip(caps, nets):
-                if net == nets[-1]:
-                    rect(core, "met4", riser.right, cap["top"].bottom, cap["top"].left, cap["top"].top)
-            stack(core, db.DBox(gap - 0.5, line.bottom, gap + 0.5, line.top), "met2", "met4")
+        track = 0
+        for row, (cap, net) in enumerate(zip(caps, nets)):
+            top = cap["top"]
+            if row and net == nets[row - 1]:
+                rect(core, "met4", top.left, top.top, top.right, caps[row - 1]["top"].bottom)
+                continue
+            if row == 0:
+                middle = x + MIM_SIZE / 2
+                riser = rect(core, "met4", middle - RISER_WIDTH / 2, top.top, middle + RISER_WIDTH / 2,
+                             lines[net].top)
+            else:
+                right = top.left - RISER_CLEAR - track * RISER_PITCH
+                middle = top.center().y
+                riser = rect(core, "met4", right - RISER_WIDTH, middle - 0.5, right, lines[net].top)
+                rect(core, "met4", right, middle - 0.5, top.left, middle + 0.5)
+                track += 1
+            land(core, riser, lines[net])
 
     # one VSS sheet under the array, C_P and CB1
     cb1 = mim(core, array_right - CB1_SIZE, array_bottom - 1.2 - CB1_SIZE, CB1_SIZE, CB1_SIZE)
@@ -479,7 +508,7 @@ def build():
     # The fifth-row MIM's corner comes within 1.2 of the next column's (capm.2b),
     # so the sheet reaches down past it.
     foot = min(plate.bottom for plate in plates)
-    rect(core, "met3", 0, foot, ARRAY_LEFT + MIM_PITCH + MIM_SIZE / 2, sheet.bottom)
+    rect(core, "met3", 0, foot, ARRAY_LEFT + COLUMN_PITCH + MIM_SIZE / 2, sheet.bottom)
     rect(core, "met3", sheet.right, cp["bottom"].bottom, cp["bottom"].left, sheet.top)
     label(core, "met3", "VSS", db.DBox(0, sheet.bottom, 0.5, sheet.top))
 
@@ -544,63 +573,40 @@ def build():
         stack(core, upper, "met1", "met4")
     rect(core, "met4", uppers[0].left, uppers[0].bottom, cph["top"].left + 0.5, uppers[0].top)
 
-    # ---- tank trims and their switches, top band ----
-    # Each bit's switches are one finger row over C_P, drains on the bit's
-    # trim node, sources on its gate line, gates on GM2. A tap strip runs over
-    # the rows to the ring's corner, and the trims stand over it, top plates
-    # joined on met4 and tied to C_P's top plate.
-    row_bottom = CORE_TOP + 1.3
-    tap = tap_strip(core, TRIM_LEFT + 1.1, row_bottom + SWITCH_WIDTH + 0.4, ring.left - TRIM_LEFT - 0.9)
+    # ---- tank trims and their switches, over the band ----
+    # One switch a unit, in unit order from the left, stands on the GM2 line
+    # with its head landed on it. Its source strip drops straight to the unit's
+    # line past the shifted head, and its drain climbs to met3 and runs over
+    # the row's tap strip to its own trim.
+    first = ring.left - TRIM_CLEAR - (UNITS - 1) * TRIM_PITCH - (2 * DIFF_END + 0.15)
+    trims = []
+    for unit in range(UNITS):
+        switch = mos_row(core, first + unit * TRIM_PITCH, SWITCH_BOTTOM, SWITCH_WIDTH, 1, head_shift=SWITCH_SHIFT)
+        source, drain = switch["strips"]
+        head = switch["gates"][0]
+        via1(core, head.left, head.bottom, head.right, head.top)
+
+        line = lines[f"GU{unit:02d}"]
+        rect(core, "met1", source.left, line.bottom, source.right, source.top)
+        via1(core, source.left, line.bottom, source.right, line.top)
+
+        pad = rect(core, "met2", drain.left - 0.02, SWITCH_BOTTOM + 0.5, drain.right + 0.02, drain.top)
+        via1(core, drain.left, pad.bottom, drain.right, pad.top)
+        cuts(core, "via2", pad.left + 0.05, pad.bottom + 0.085, pad.right - 0.05, pad.top - 0.085, 0.2, 0.2)
+        middle = drain.center().x
+        rect(core, "met3", middle - 0.18, pad.bottom, middle + 0.18, TRIM_BOTTOM)
+        trims.append(mim(core, middle - 0.5, TRIM_BOTTOM, 1.0, 1.0))
+
+    tap = tap_strip(core, first - 0.6, TAP_BOTTOM, ring.left + 0.8 - first)
     rect(core, "met1", ring.left - 0.35, ring.top + 0.1, ring.left - 0.06, tap["met1"].top)
-    base = tap["box"].top + 1.0
-    left = TRIM_LEFT
-    sheet_top = base + (max(2 ** bit // columns for bit, columns in TRIM_COLUMNS.items()) - 1) * TRIM_PITCH + 1.4
-    gate_pads = []
-    for bit in (4, 3, 2, 1, 0):
-        units = 2 ** bit
-        row = nfet_row(core, left, row_bottom, SWITCH_WIDTH, units)
-        gate_pads += row["gates"]
-        sources, drains = row["strips"][0::2], row["strips"][1::2]
-        source_bar = strap(core, sources, row_bottom + 0.15, row_bottom + 0.85)
-        drain_bar = strap(core, drains, row_bottom + 1.15, row_bottom + 1.85)
 
-        # source bar down to the bit's line on met1, left of the row's gate heads
-        line = lines[f"GB{bit}"]
-        drop = rect(core, "met1", left - 0.75, line.bottom, left - 0.45, source_bar.top)
-        rect(core, "met2", drop.left, source_bar.bottom, source_bar.left, source_bar.top)
-        cuts(core, "via", drop.left + 0.075, line.bottom + 0.085, drop.right - 0.075, line.top - 0.085, 0.15, 0.17)
-        cuts(core, "via", drop.left + 0.075, source_bar.bottom + 0.085, drop.right - 0.075, source_bar.top - 0.085, 0.15, 0.17)
-
-        # the bit's trims over the tap strip, on one met3 plate that drops to the drain bar
-        columns = TRIM_COLUMNS[bit]
-        rows = units // columns
-        span = (columns - 1) * TRIM_PITCH + 1.0
-        middle = (drain_bar.left + drain_bar.right) / 2
-        first = middle - span / 2
-        for column in range(columns):
-            for level in range(rows):
-                mim(core, first + column * TRIM_PITCH, base + level * TRIM_PITCH, 1.0, 1.0)
-        pad = rect(core, "met2", middle - 0.5, drain_bar.bottom, middle + 0.5, drain_bar.top)
-        rect(core, "met3", first - 0.2, pad.bottom, first + span + 0.2, base + (rows - 1) * TRIM_PITCH + 1.2)
-        cuts(core, "via2", pad.left + 0.1, pad.bottom + 0.1, pad.right - 0.1, pad.top - 0.1, 0.2, 0.2)
-        rect(core, "met4", first + 0.2, base + 0.2, first + span - 0.2, sheet_top)
-        # the GM2 drop stands in the wider gap before bit 0's row
-        gap = 1.6 if bit == 1 else 1.4
-        if bit == 1:
-            gm2_drop = row["box"].right + 0.25
-        left = row["box"].right + gap
-
-    # gates to GM2: one met2 bar under every row, a met1 drop to the line
-    gate_bar = strap(core, gate_pads, row_bottom - 0.98, row_bottom - 0.13)
-    line = lines["GM2"]
-    drop = rect(core, "met1", gm2_drop, line.bottom, gm2_drop + 0.3, gate_bar.top)
-    cuts(core, "via", drop.left + 0.075, line.bottom + 0.085, drop.right - 0.075, line.top - 0.085, 0.15, 0.17)
-    cuts(core, "via", drop.left + 0.075, gate_bar.bottom + 0.085, drop.right - 0.075, gate_bar.top - 0.085, 0.15, 0.17)
-
-    # OUTP: C_P's top plate up past the rows to a met4 bar over the trims, and the label
-    top_bar = rect(core, "met4", TRIM_LEFT, sheet_top - 0.6, left - gap, sheet_top)
-    rect(core, "met4", cp["top"].left + 1, cp["top"].top - 0.5, cp["top"].left + 2, top_bar.top)
-    outp = rect(core, "met4", top_bar.left, top_bar.bottom, top_bar.left + 3, HEIGHT)
+    # OUTP: a met4 bar on the trims' top plates, reached from C_P's top plate
+    # by a riser through the band in the gap between two trims
+    bar = rect(core, "met4", trims[0]["top"].left, trims[0]["top"].bottom, trims[-1]["top"].right, trims[0]["top"].top)
+    gaps = [(left["box"].right + right["box"].left) / 2 for left, right in zip(trims, trims[1:])]
+    middle = min(gaps, key=lambda gap: abs(gap - cp["top"].left - 1.5))
+    riser = rect(core, "met4", middle - 0.4, cp["top"].top - 0.5, middle + 0.4, bar.top)
+    outp = rect(core, "met4", riser.left, bar.top, riser.right, HEIGHT)
     label(core, "met4", "OUTP", db.DBox(outp.left, HEIGHT - 0.5, outp.right, HEIGHT))
 
     rect(core, "boundary", 0, 0, WIDTH, HEIGHT)
@@ -609,8 +615,4 @@ def build():
 
 
 if __name__ == "__main__":
-    layout, core = build()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    box = core.dbbox()
-    print(f"vglna_core {box.width():.2f} x {box.height():.2f} um: {GDS.relative_to(ROOT)}")
+    write_gds(*build(), GDS, ROOT)
