@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
-.PHONY: all setup layout gates buffer rf tran steps pins model bias dynamic corners crossings mismatch-ss \
+.PHONY: all setup layout logic gates buffer rf tran steps pins model bias dynamic corners crossings mismatch-ss \
         model-cards sweep twotone compression touchstone coil-q iref-modes plots tables test clean
 
 all: setup layout rf tran
@@ -19,6 +19,11 @@ layout:
 	$(KLAYOUT_PYTHON) layout/vglna_core.py
 	$(KLAYOUT_PYTHON) layout/vglna_gates.py
 	$(KLAYOUT_PYTHON) layout/vglna_buffer.py
+
+# ---- the decoder: testbenches, stock flow, slack and the rebuilt netlist ----
+logic:
+	bash logic/testbench.sh build/logic
+	bash logic/flow.sh build/logic
 
 # ---- the drawn drivers' own sign-off ----
 gates: layout
@@ -147,7 +152,7 @@ tables:
 	$(PYTHON) -m measure.tables build/signoff/vglna/spec doc/datasheet.md
 
 # ---- the test command ----
-test: layout
+test: layout logic
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
