@@ -374,3 +374,21 @@ upper edge, where the phase of S21 at 2.44 GHz moves fastest with the code.
 Fix: none. A smaller C_P would raise the ff peaks as well, where the spread
 was the worst before, and the phase rows stand as missed after their three
 recorded attempts. Every binding row and margin aim still holds.
+
+18. A hold-repair delay cell leaked at ss_hot
+=============================================
+
+The first routed decoder had a ``dlygate4sd3_1`` from the flow's hold repair
+on U15, the line that follows B4 alone. In ngspice that one cell drew
+389 nA at ss_hot, against a few nA for the rest of the decoder, and it made
+U15 about 0.4 ns later than the other lines. The kit's slow model of the
+0.42/0.5 um hvt PMOS in that cell gives 397 nA of off-current at ss_hot
+(18 nA at ss_cold, pA at tt and ff_hot), while the same device at L = 0.15
+to 0.25 um, or 1 um wide at L = 0.5 um, leaks pA.
+
+Fix: the flow's ``DONT_USE_CELLS`` keeps the delay-cell families out of the
+decoder (``logic/config.mk``), so hold repair uses a plain buffer
+(``clkbuf_2`` on U15). The decoder's static current is 0.27 and 4.5 nA at
+codes 0 and 31 at tt, 0.23 and 6.1 nA at ss_hot and 3.6 and 17.4 nA at
+ff_hot (``logic/vglna_decoder_check.sp`` through ``signoff sim``, the decoder
+alone with 20 fF on each line).
