@@ -1,6 +1,6 @@
-vglna decoder check: levels, idle current and delay of the decoder cells over the 32 codes
+vglna decoder: levels, idle current and delay of the decoder cells over the 32 codes
 * ------------------------------------------------------------------------------
-* vglna_decoder_check.sp    Decoder cells through all 32 codes
+* decoder.sp    Decoder cells through all 32 codes
 * ------------------------------------------------------------------------------
 .include circuit/vglna_decoder.spice
 
