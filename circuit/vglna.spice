@@ -3,14 +3,17 @@
 * ------------------------------------------------------------------------------
 
 .subckt vglna RFIN RFOUT B4 B3 B2 B1 B0 IREF VDD VSS kps=0.3 qlg=10 qld=10 qlp=10 qls=10
+* zero-volt ammeter: the decoder and the drivers take their supply through it,
+* so a bench reads their current as i(v.xdut.vlogic)
+VLOGIC   VDD  VDDL  0
 XDECODER B4 B3 B2 B1 B0
 + U30 U29 U28 U27 U26 U25 U24 U23 U22 U21 U20 U19 U18 U17 U16 U15 U14 U13 U12 U11 U10 U09 U08 U07 U06 U05 U04 U03 U02 U01 U00
-+ VDD VSS                                                            vglna_decoder
++ VDDL VSS                                                           vglna_decoder
 XGATES   B4 B3 B2 B1 B0
 + U30 U29 U28 U27 U26 U25 U24 U23 U22 U21 U20 U19 U18 U17 U16 U15 U14 U13 U12 U11 U10 U09 U08 U07 U06 U05 U04 U03 U02 U01 U00
 + GM2
 + GU30 GU29 GU28 GU27 GU26 GU25 GU24 GU23 GU22 GU21 GU20 GU19 GU18 GU17 GU16 GU15 GU14 GU13 GU12 GU11 GU10 GU09 GU08 GU07 GU06 GU05 GU04 GU03 GU02 GU01 GU00
-+ VDD VSS                                                            vglna_gates
++ VDDL VSS                                                           vglna_gates
 XCORE    RFG  S  OUTP  OUTS  GM2
 + GU30 GU29 GU28 GU27 GU26 GU25 GU24 GU23 GU22 GU21 GU20 GU19 GU18 GU17 GU16 GU15 GU14 GU13 GU12 GU11 GU10 GU09 GU08 GU07 GU06 GU05 GU04 GU03 GU02 GU01 GU00
 + IREF  VSS                                                          vglna_core
