@@ -1,4 +1,4 @@
-vglna dynamic: gain code stepped under a -50 dBm tone, envelope and gate lines
+vglna dynamic: gain code stepped under a -50 dBm tone, envelope, phase, X and M1's headroom
 * ------------------------------------------------------------------------------
 * dynamic.sp    Gain-code steps while a 2.44 GHz tone runs
 * ------------------------------------------------------------------------------
@@ -23,40 +23,58 @@ RPORT1  s1  rfin   50
 RPORT2  rfout  0   50
 
 * ---- code schedule ----
-* The pins switch together at tstart + k twindow, k = 0 to 7, through codes
-* 0 31 0 15 16 15 7 8 7. The steps 0 to 15 and 15 to 7 only set up the next
-* pair. measure/dynamic.py holds the same schedule.
-.param tstart  = 20n     $ the tone settles from the operating point in about 8 ns
-.param twindow = 150n    $ holds the 106 ns settling of minimum-size drivers at ss_cold
-.param tedge   = 100p
-.param t0 = {tstart}
-.param t1 = {tstart + 1*twindow}
-.param t2 = {tstart + 2*twindow}
-.param t3 = {tstart + 3*twindow}
-.param t4 = {tstart + 4*twindow}
-.param t5 = {tstart + 5*twindow}
-.param t6 = {tstart + 6*twindow}
-.param t7 = {tstart + 7*twindow}
+* Window k starts at tk and holds the code given; the code before t1 is 0.
+* Windows 3, 6 and 10 only set up the next step. Windows 3 and 6 raise lines,
+* which settle sooner, and are shorter. Window 10 lowers GU15, which must pass
+* the trim's re-attach point before the last step. B4 trails the other pins by
+* tskew into window 9 and leads them by tskew into window 11.
+* measure/dynamic.py holds the same schedule.
+*
+*   window   1   2   3   4   5   6   7   8   9      10  11
+*   code     31  0   8   24  8   15  16  15  16     15  16
+*   length   w   w   ws  w   w   ws  w   w   w      w   w
+*   B4                                       late       early
+.param tstart = 20n     $ the tone settles from the operating point in about 8 ns
+.param w      = 100n    $ holds the 76 ns settling of 31 to 0 at ss_hot
+.param ws     = 60n     $ holds the 34 ns settling of 0 to 8 at ss_cold
+.param tedge  = 100p
+.param tskew  = 1n
+.param t1  = {tstart}
+.param t2  = {t1 + w}
+.param t3  = {t2 + w}
+.param t4  = {t3 + ws}
+.param t5  = {t4 + w}
+.param t6  = {t5 + w}
+.param t7  = {t6 + ws}
+.param t8  = {t7 + w}
+.param t9  = {t8 + w}
+.param t10 = {t9 + w}
+.param t11 = {t10 + w}
+.param tend = {t11 + w}
+.csparam tend = {tend}
 
 * ---- gain pins through 1 kohm ----
-VB4  d4  0  pwl(0 0  {t0} 0  {t0+tedge} {vdd}  {t1} {vdd}  {t1+tedge} 0
-+                    {t3} 0  {t3+tedge} {vdd}  {t4} {vdd}  {t4+tedge} 0)
-VB3  d3  0  pwl(0 0  {t0} 0  {t0+tedge} {vdd}  {t1} {vdd}  {t1+tedge} 0
-+                    {t2} 0  {t2+tedge} {vdd}  {t3} {vdd}  {t3+tedge} 0
+VB4  d4  0  pwl(0 0  {t1} 0  {t1+tedge} {vdd}  {t2} {vdd}  {t2+tedge} 0
 +                    {t4} 0  {t4+tedge} {vdd}  {t5} {vdd}  {t5+tedge} 0
-+                    {t6} 0  {t6+tedge} {vdd}  {t7} {vdd}  {t7+tedge} 0)
-VB2  d2  0  pwl(0 0  {t0} 0  {t0+tedge} {vdd}  {t1} {vdd}  {t1+tedge} 0
-+                    {t2} 0  {t2+tedge} {vdd}  {t3} {vdd}  {t3+tedge} 0
-+                    {t4} 0  {t4+tedge} {vdd}  {t6} {vdd}  {t6+tedge} 0
-+                    {t7} 0  {t7+tedge} {vdd})
-VB1  d1  0  pwl(0 0  {t0} 0  {t0+tedge} {vdd}  {t1} {vdd}  {t1+tedge} 0
-+                    {t2} 0  {t2+tedge} {vdd}  {t3} {vdd}  {t3+tedge} 0
-+                    {t4} 0  {t4+tedge} {vdd}  {t6} {vdd}  {t6+tedge} 0
-+                    {t7} 0  {t7+tedge} {vdd})
-VB0  d0  0  pwl(0 0  {t0} 0  {t0+tedge} {vdd}  {t1} {vdd}  {t1+tedge} 0
-+                    {t2} 0  {t2+tedge} {vdd}  {t3} {vdd}  {t3+tedge} 0
-+                    {t4} 0  {t4+tedge} {vdd}  {t6} {vdd}  {t6+tedge} 0
-+                    {t7} 0  {t7+tedge} {vdd})
++                    {t7} 0  {t7+tedge} {vdd}  {t8} {vdd}  {t8+tedge} 0
++                    {t9+tskew} 0  {t9+tskew+tedge} {vdd}  {t10} {vdd}  {t10+tedge} 0
++                    {t11} 0  {t11+tedge} {vdd})
+VB3  d3  0  pwl(0 0  {t1} 0  {t1+tedge} {vdd}  {t2} {vdd}  {t2+tedge} 0
++                    {t3} 0  {t3+tedge} {vdd}  {t7} {vdd}  {t7+tedge} 0
++                    {t8} 0  {t8+tedge} {vdd}  {t9} {vdd}  {t9+tedge} 0
++                    {t10} 0  {t10+tedge} {vdd}  {t11+tskew} {vdd}  {t11+tskew+tedge} 0)
+VB2  d2  0  pwl(0 0  {t1} 0  {t1+tedge} {vdd}  {t2} {vdd}  {t2+tedge} 0
++                    {t6} 0  {t6+tedge} {vdd}  {t7} {vdd}  {t7+tedge} 0
++                    {t8} 0  {t8+tedge} {vdd}  {t9} {vdd}  {t9+tedge} 0
++                    {t10} 0  {t10+tedge} {vdd}  {t11+tskew} {vdd}  {t11+tskew+tedge} 0)
+VB1  d1  0  pwl(0 0  {t1} 0  {t1+tedge} {vdd}  {t2} {vdd}  {t2+tedge} 0
++                    {t6} 0  {t6+tedge} {vdd}  {t7} {vdd}  {t7+tedge} 0
++                    {t8} 0  {t8+tedge} {vdd}  {t9} {vdd}  {t9+tedge} 0
++                    {t10} 0  {t10+tedge} {vdd}  {t11+tskew} {vdd}  {t11+tskew+tedge} 0)
+VB0  d0  0  pwl(0 0  {t1} 0  {t1+tedge} {vdd}  {t2} {vdd}  {t2+tedge} 0
++                    {t6} 0  {t6+tedge} {vdd}  {t7} {vdd}  {t7+tedge} 0
++                    {t8} 0  {t8+tedge} {vdd}  {t9} {vdd}  {t9+tedge} 0
++                    {t10} 0  {t10+tedge} {vdd}  {t11+tskew} {vdd}  {t11+tskew+tedge} 0)
 RB4  d4  b4  1k
 RB3  d3  b3  1k
 RB2  d2  b2  1k
@@ -67,10 +85,22 @@ RB0  d0  b0  1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(xdut.gb4) v(xdut.gb3) v(xdut.gb2) v(xdut.gb1) v(xdut.gb0) v(xdut.gm2)
 
-* tstart + 8 twindow; the 10 ps ceiling gives 41 points a period of the tone
-tran 10p 1220n 0 10p
-wrdata dynamic.dat v(rfout) v(xdut.gb4) v(xdut.gb3) v(xdut.gb2) v(xdut.gb1) v(xdut.gb0) v(xdut.gm2)
+* ---- M1's saturation voltage ----
+* 2 I/gm of the bias mirror's MB1 at 100 uA stands for M1's (same current
+* density), as in benches/bias.sp; gm is taken from two operating points at
+* 99 and 101 uA. It reads above the model's Vdsat, so the margin errs low.
+dc IREF 99u 101u 2u
+let gm_ref = 2e-6 / (v(iref)[1] - v(iref)[0])
+let vov_est = 2 * 100e-6 / gm_ref
+set vov_est = "$&vov_est"
+echo "m1_vov_est_v = $&vov_est"
+
+* ---- code steps ----
+* the 10 ps ceiling gives 41 points a period of the tone
+save v(rfout) v(xdut.xcore.x) v(xdut.s) v(xdut.gu14) v(xdut.gu15) v(xdut.gu16)
+tran 10p $&tend 0 10p
+let m1_vov = 0 * v(xdut.s) + $vov_est
+wrdata dynamic.dat v(rfout) v(xdut.xcore.x) v(xdut.s) m1_vov v(xdut.gu14) v(xdut.gu15) v(xdut.gu16)
 .endc
 .end

@@ -1,43 +1,106 @@
 # =============================================================================
-# measure/dynamic.py : envelope settling and glitch of gain-code steps
+# measure/dynamic.py : envelope, phase and headroom through gain-code steps
 # =============================================================================
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .common import MeasureError, db20, run_cli
+from .common import LAST_CODE, MeasureError, db20, run_cli
 from .wrdata import read_table
 
 OUTPUT_VECTOR = "v(rfout)"
-SUPPLY_LINE = "v(xdut.gm2)"
-GATE_LINES = {bit: f"v(xdut.gb{bit})" for bit in (4, 3, 2, 1, 0)}
-
-# Codes held in each window of benches/dynamic.sp, and the steps read from them
-SCHEDULE = (0, 31, 0, 15, 16, 15, 7, 8, 7)
-STEPS = ((0, 31), (31, 0), (15, 16), (16, 15), (7, 8), (8, 7))
+X_VECTOR = "v(xdut.xcore.x)"
+SOURCE_VECTOR = "v(xdut.s)"
+VOV_VECTOR = "m1_vov"
+RECORDS = {"ci": "dynamic.dat", "up": "dynamic_up.dat", "down": "dynamic_down.dat"}
 
 POINTS_PER_PERIOD = 64
 SETTLE_DB = 0.1
 LEVEL_SPAN = 5e-9
 
-# A unit carries about half its share against M2 with its gate 0.05 V (many
-# units on) to 0.19 V (few units on) below VDD, so lines are timed there.
-THRESHOLD_BELOW_VDD = 0.1
+
+# -----------------------------------------------------------------------------
+# Schedules
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Window:
+    code: int
+    name: str = ""
+    short: bool = False
 
 
-def step_name(step):
-    return f"{step[0]:02d}_{step[1]:02d}"
+def step_name(old, new):
+    return f"{old:02d}_{new:02d}"
+
+
+def one_code_windows(first, last):
+    direction = 1 if last > first else -1
+    return tuple(Window(code, step_name(code - direction, code))
+                 for code in range(first + direction, last + direction, direction))
+
+
+# Each window holds one code from its step to the next; a window without a
+# name only sets up the next step and is checked for settling alone, and a
+# short one lasts --short-window. The benches hold the same schedules
+# (benches/dynamic.sp, benches/dynamic_steps.sp).
+SCHEDULES = {
+    "ci": (0, (
+        Window(31, "00_31"),
+        Window(0, "31_00"),
+        Window(8, short=True),
+        Window(24, "08_24"),
+        Window(8, "24_08"),
+        Window(15, short=True),
+        Window(16, "15_16"),
+        Window(15, "16_15"),
+        Window(16, "15_16_b4late"),
+        Window(15),
+        Window(16, "15_16_b4early"),
+    )),
+    "up": (0, one_code_windows(0, LAST_CODE)),
+    "down": (LAST_CODE, one_code_windows(LAST_CODE, 0)),
+}
+
+
+def record_schedule(rundir, schedule):
+    """The schedule and record of a run; "steps" takes the one-code record that exists."""
+    if schedule != "steps":
+        if schedule not in SCHEDULES:
+            raise MeasureError(f"no schedule {schedule!r} (has {', '.join(SCHEDULES)}, steps)")
+        return schedule, Path(rundir) / RECORDS[schedule]
+    found = [name for name in ("up", "down") if (Path(rundir) / RECORDS[name]).is_file()]
+    if len(found) != 1:
+        raise MeasureError(f"{rundir}: needs exactly one of {RECORDS['up']} and "
+                           f"{RECORDS['down']}, has {len(found)}")
+    return found[0], Path(rundir) / RECORDS[found[0]]
+
+
+def window_times(schedule, start, window, short_window):
+    """Start and end of every window of a schedule."""
+    _, windows = SCHEDULES[schedule]
+    begin, times = start, []
+    for entry in windows:
+        end = begin + (short_window if entry.short else window)
+        times.append((begin, end))
+        begin = end
+    return times
 
 
 # -----------------------------------------------------------------------------
-# Envelope
+# Envelope and phase
 # -----------------------------------------------------------------------------
 
-def envelope(time, values, f0, points_per_period=POINTS_PER_PERIOD):
-    """Tone amplitude in dB over each whole period of f0, with the period centres."""
+def phasors(time, values, f0, points_per_period=POINTS_PER_PERIOD):
+    """Complex peak amplitude of f0 over each whole period, with the period centres.
+
+    Periods are counted from the first time point, so the phase of every
+    period refers to the same instant of the tone.
+    """
     if f0 <= 0:
         raise MeasureError(f"f0 must be positive, not {f0}")
     time = np.asarray(time, dtype=float)
@@ -58,12 +121,18 @@ def envelope(time, values, f0, points_per_period=POINTS_PER_PERIOD):
     spline = CubicSpline(time, values)
     grid = time[0] + np.arange(periods * points_per_period) * (period / points_per_period)
     samples = spline(grid).reshape(periods, points_per_period)
-    phasor = np.exp(-2j * np.pi * np.arange(points_per_period) / points_per_period)
-    amplitude = 2.0 * np.abs(samples @ phasor) / points_per_period
-    if np.any(amplitude == 0.0):
+    kernel = np.exp(-2j * np.pi * np.arange(points_per_period) / points_per_period)
+    phasor = 2.0 * (samples @ kernel) / points_per_period
+    if np.any(phasor == 0.0):
         raise MeasureError(f"no {f0 / 1e9:.4f} GHz tone in part of the record")
     centres = time[0] + (np.arange(periods) + 0.5) * period
-    return centres, db20(amplitude)
+    return centres, phasor
+
+
+def envelope(time, values, f0, points_per_period=POINTS_PER_PERIOD):
+    """Tone amplitude in dB over each whole period of f0, with the period centres."""
+    centres, phasor = phasors(time, values, f0, points_per_period)
+    return centres, db20(phasor)
 
 
 def whole_periods(centres, start, end):
@@ -72,12 +141,28 @@ def whole_periods(centres, start, end):
     return (centres - half >= start - 1e-15) & (centres + half <= end + 1e-15)
 
 
-def settled_level(centres, level_db, end, span=LEVEL_SPAN):
+def tail_periods(centres, end, span=LEVEL_SPAN):
     inside = whole_periods(centres, end - span, end)
     if not np.any(inside):
         raise MeasureError(f"no whole period of the tone in the {span * 1e9:.0f} ns before "
                            f"{end * 1e9:.1f} ns")
-    return float(np.mean(level_db[inside]))
+    return inside
+
+
+def settled_level(centres, level_db, end, span=LEVEL_SPAN):
+    return float(np.mean(level_db[tail_periods(centres, end, span)]))
+
+
+def settled_phase(centres, phasor, end, span=LEVEL_SPAN):
+    """Mean phase over the span before end, radians."""
+    unit = phasor[tail_periods(centres, end, span)]
+    return float(np.angle(np.sum(unit / np.abs(unit))))
+
+
+def beyond(values, first, second):
+    """How far values go past the interval between two levels, never negative."""
+    upper, lower = max(first, second), min(first, second)
+    return max(0.0, float(np.max(values - upper)), float(np.max(lower - values)))
 
 
 def step_response(centres, level_db, start, end, before_db, name,
@@ -98,114 +183,130 @@ def step_response(centres, level_db, start, end, before_db, name,
             f"step {name} does not settle within {tolerance} dB in its "
             f"{(end - start) * 1e9:.0f} ns window"
         )
+    return settle, beyond(levels, before_db, final_db)
 
-    upper, lower = max(before_db, final_db), min(before_db, final_db)
-    excursion = max(0.0, float(np.max(levels - upper)), float(np.max(lower - levels)))
-    return settle, excursion
+
+def phase_excursion(centres, phasor, start, end, before, span=LEVEL_SPAN):
+    """Phase of the tone beyond both codes' settled phases during one step, degrees."""
+    final = settled_phase(centres, phasor, end, span)
+    inside = whole_periods(centres, start, end)
+    # Phases are taken against the new code's, so no step wraps.
+    relative = np.degrees(np.angle(phasor[inside] * np.exp(-1j * final)))
+    before_relative = np.degrees(np.angle(np.exp(1j * (before - final))))
+    return beyond(relative, before_relative, 0.0)
 
 
 # -----------------------------------------------------------------------------
-# Gate lines
+# X and M1's headroom
 # -----------------------------------------------------------------------------
 
-def crossing_time(time, line, threshold, start, end, rising):
+def lowest(time, values, start, end):
+    # Raw samples, tone included; at -50 dBm it moves X by a few mV.
     inside = (time >= start) & (time <= end)
-    times, values = time[inside], line[inside]
-    beyond = values >= threshold if rising else values <= threshold
-    hits = np.flatnonzero(beyond)
-    if hits.size == 0:
-        return None
-    index = hits[0]
-    if index == 0:
-        return float(times[0])
-    t0, t1 = times[index - 1], times[index]
-    v0, v1 = values[index - 1], values[index]
-    return float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
-
-
-def line_skew(table, step, start, end, threshold):
-    """Spread of the threshold crossings of the lines that switch in one step."""
-    old, new = step
-    crossings = []
-    for bit, name in GATE_LINES.items():
-        was, becomes = (old >> bit) & 1, (new >> bit) & 1
-        if was == becomes:
-            continue
-        moment = crossing_time(table.scale, table.vector(name), threshold, start, end,
-                               rising=bool(becomes))
-        if moment is None:
-            raise MeasureError(
-                f"gate line GB{bit} never crosses {threshold:.3f} V in step {step_name(step)}"
-            )
-        crossings.append(moment)
-    return max(crossings) - min(crossings) if crossings else 0.0
+    if not np.any(inside):
+        raise MeasureError(f"no time point between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return float(np.min(values[inside]))
 
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
-def dynamic_figures(rundir, f0, start, window):
+def dynamic_figures(rundir, f0, start, window, short_window, schedule="ci"):
     if start <= LEVEL_SPAN:
         raise MeasureError(f"--start must leave {LEVEL_SPAN * 1e9:.0f} ns of settled tone")
-    if window <= 2 * LEVEL_SPAN:
-        raise MeasureError(f"--window must be longer than {2 * LEVEL_SPAN * 1e9:.0f} ns")
-    table = read_table(Path(rundir) / "dynamic.dat", "time")
-    output = table.vector(OUTPUT_VECTOR)
-    for name in GATE_LINES.values():
-        table.vector(name)
+    if min(window, short_window) <= 2 * LEVEL_SPAN:
+        raise MeasureError(f"windows must be longer than {2 * LEVEL_SPAN * 1e9:.0f} ns")
 
+    schedule, record = record_schedule(rundir, schedule)
+    table = read_table(record, "time")
+    output = table.vector(OUTPUT_VECTOR)
+    x = table.vector(X_VECTOR)
+    source = table.vector(SOURCE_VECTOR)
+    # The deck writes M1's saturation voltage as 2 I/gm of the bias mirror.
+    vov = float(np.median(table.vector(VOV_VECTOR)))
+    if not 0.0 < vov < 1.0:
+        raise MeasureError(f"{VOV_VECTOR} of {vov:.3f} V is no saturation voltage")
+    margin = x - source - vov
+
+    first_code, windows = SCHEDULES[schedule]
+    times = window_times(schedule, start, window, short_window)
     first, last = table.scale[0], table.scale[-1]
-    stop = start + (len(SCHEDULE) - 1) * window
+    stop = times[-1][1]
     if first > start - LEVEL_SPAN or last < stop - 1e-12:
         raise MeasureError(
             f"record from {first * 1e9:.1f} to {last * 1e9:.1f} ns is too short for the "
             f"windows from {(start - LEVEL_SPAN) * 1e9:.1f} to {stop * 1e9:.1f} ns"
         )
 
-    vdd = float(np.median(table.vector(SUPPLY_LINE)))
-    if not 1.0 < vdd < 2.5:
-        raise MeasureError(f"{SUPPLY_LINE} sits at {vdd:.3f} V, not at a supply")
-    threshold = vdd - THRESHOLD_BELOW_VDD
+    centres, phasor = phasors(table.scale, output, f0)
+    level_db = db20(phasor)
 
-    centres, level_db = envelope(table.scale, output, f0)
-
-    figures, settles, excursions, skews = {}, [], [], []
-    for index in range(len(SCHEDULE) - 1):
-        step = (SCHEDULE[index], SCHEDULE[index + 1])
-        if step not in STEPS:
-            continue
-        name = step_name(step)
-        begin = start + index * window
-        end = begin + window
+    figures, worst = {}, {}
+    old = first_code
+    for entry, (begin, end) in zip(windows, times):
+        name = entry.name or f"{step_name(old, entry.code)} (setup)"
         before_db = settled_level(centres, level_db, begin)
         settle, excursion = step_response(centres, level_db, begin, end, before_db, name)
-        skew = line_skew(table, step, begin, end, threshold)
-        figures[f"settle_{name}_ns"] = settle * 1e9
-        figures[f"excursion_{name}_db"] = excursion
-        figures[f"skew_{name}_ns"] = skew * 1e9
-        settles.append(settle)
-        excursions.append(excursion)
-        skews.append(skew)
+        old = entry.code
+        if not entry.name:
+            continue
 
-    figures["settling_ns"] = max(settles) * 1e9
-    figures["excursion_db"] = max(excursions)
-    figures["skew_ns"] = max(skews) * 1e9
+        before_phase = settled_phase(centres, phasor, begin)
+        step = {
+            "settle": settle * 1e9,
+            "excursion": excursion,
+            "phase_excursion": phase_excursion(centres, phasor, begin, end, before_phase),
+            "x_min": lowest(table.scale, x, begin, end),
+            "m1_margin": lowest(table.scale, margin, begin, end),
+        }
+        figures[f"settle_{entry.name}_ns"] = step["settle"]
+        figures[f"excursion_{entry.name}_db"] = step["excursion"]
+        figures[f"phase_excursion_{entry.name}_deg"] = step["phase_excursion"]
+        figures[f"x_min_{entry.name}_v"] = step["x_min"]
+        figures[f"m1_margin_{entry.name}_v"] = step["m1_margin"]
+        worst[entry.name] = step
+
+    def largest(key):
+        return max(step[key] for step in worst.values())
+
+    def smallest(key):
+        return min(step[key] for step in worst.values())
+
+    figures["settling_ns"] = largest("settle")
+    figures["excursion_db"] = largest("excursion")
+    figures["phase_excursion_deg"] = largest("phase_excursion")
+    figures["x_min_v"] = smallest("x_min")
+    figures["m1_margin_min_v"] = smallest("m1_margin")
+    figures["m1_vov_est_v"] = vov
+
+    # The one-code schedules also name their worst step by its two codes.
+    if schedule != "ci":
+        name = max(worst, key=lambda step: worst[step]["excursion"])
+        figures["excursion_worst_from_code"] = int(name[:2])
+        figures["excursion_worst_to_code"] = int(name[3:5])
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="measure.dynamic",
-                                     description="Envelope of the dynamic bench's code steps.")
+    parser = argparse.ArgumentParser(
+        prog="measure.dynamic",
+        description="Envelope, phase and M1's headroom through the dynamic bench's code steps.")
     parser.add_argument("rundir", type=Path)
     parser.add_argument("--f0", type=float, default=2.44e9, help="tone, Hz (default 2.44e9)")
     parser.add_argument("--start", type=float, default=20e-9,
                         help="time of the first code step, s (default 20e-9)")
-    parser.add_argument("--window", type=float, default=150e-9,
-                        help="time between code steps, s (default 150e-9)")
+    parser.add_argument("--window", type=float, default=100e-9,
+                        help="length of a measured step's window, s (default 100e-9)")
+    parser.add_argument("--short-window", type=float, default=60e-9,
+                        help="length of a short set-up window, s (default 60e-9)")
+    parser.add_argument("--schedule", default="ci", choices=sorted(SCHEDULES) + ["steps"],
+                        help="code schedule of the bench; steps reads whichever one-code "
+                             "record the run wrote (default ci)")
     arguments = parser.parse_args(argv)
     return run_cli("measure.dynamic", lambda: dynamic_figures(
-        arguments.rundir, arguments.f0, arguments.start, arguments.window))
+        arguments.rundir, arguments.f0, arguments.start, arguments.window,
+        arguments.short_window, arguments.schedule))
 
 
 if __name__ == "__main__":
