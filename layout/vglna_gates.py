@@ -25,13 +25,10 @@ GDS  = ROOT / "build" / "gds" / "vglna_gates.gds"
 
 UNIT = {
     #        width   length
-    "DN1": (0.42,  1.6),      # first stage down
+    "DN1": (0.42,  4.0),      # first stage down
     "DP1": (0.42,  2.5),      # first stage up
-    "DN3": (0.42,  0.15),     # NC inverter
-    "DP3": (0.42,  0.15),
     "DN2": (0.612, 5.6),      # output down
-    "DP2": (1.08,  0.15),     # output up
-    "DP4": (0.42,  1.2),      # leave pull-down to VSS
+    "DP2": (0.5,   0.15),     # output up
 }
 
 M2_DRIVER = {
@@ -54,14 +51,13 @@ UNITS     = 31
 # inputs enter at the left. VSS rises on a met3 strap at the left and VDD on
 # one at the right.
 # A unit has its NMOS over its VSS tap and its PMOS under its VDD tap, gate
-# heads facing a channel of three met2 tracks: NC nearest the NMOS, then U
-# and GU end to end, then NU nearest the PMOS. NU is slow by design, and its
-# inverse couples into it twice over: in the previous generation 5 fF of
-# wiring on the bit-0 NB node moved a code step's envelope excursion from
-# 0.63 to 0.84 dB at tt. So the devices stand against the channel and leave
-# the long runs to the quiet source straps, DP1 ends where DN1 ends, DP3
-# stands over DN3 and DP2's head over DN2's. NU's track is about 3 um long,
-# with U and GU beside it only at its ends.
+# heads facing a channel of two met2 tracks: U and GU end to end nearest the
+# NMOS, then NU nearest the PMOS. NU is slow by design, and its inverse
+# couples into it: in the previous generation 5 fF of wiring on the bit-0 NB
+# node moved a code step's envelope excursion from 0.63 to 0.84 dB at tt. So
+# the devices stand against the channel and leave the long runs to the quiet
+# source straps, DP1 ends where DN1 ends and DP2's head stands over DN2's.
+# NU's track is short, with U and GU beside it only at its ends.
 
 EDGE_X      = 1.0      # leftmost diffusion from the left edge
 GAP         = 0.5      # diffusion to diffusion
@@ -80,7 +76,6 @@ PAD         = 0.4      # met2 under a via2 on a track
 
 SHORT       = -0.19    # head of a 0.15 um gate moved off its drain's riser
 HEAD_IN     = 0.5      # DN2's head from its gate's left edge, next to NU's other pads
-P4_GAP      = 0.3      # DP2 to DP4
 
 Device = namedtuple("Device", "name x width length shift left gate right")
 
@@ -109,30 +104,23 @@ def head_shift(length):
 def unit_row():
     size = {name: (snap(w), snap(l)) for name, (w, l) in UNIT.items()}
     (dn1_w, dn1_l), (dp1_w, dp1_l) = size["DN1"], size["DP1"]
-    (dn3_w, dn3_l), (dp3_w, dp3_l) = size["DN3"], size["DP3"]
     (dn2_w, dn2_l), (dp2_w, dp2_l) = size["DN2"], size["DP2"]
-    dp4_w, dp4_l = size["DP4"]
 
     n1_x = EDGE_X + max(0.0, dp1_l - dn1_l)
-    n3_x = n1_x + span(dn1_l) + GAP
-    n2_x = n3_x + span(dn3_l) + GAP
+    n2_x = n1_x + span(dn1_l) + GAP
     nmos = [
         Device("DN1", n1_x, dn1_w, dn1_l, head_shift(dn1_l), "VSS", "U", "NU"),
-        Device("DN3", n3_x, dn3_w, dn3_l, head_shift(dn3_l), "VSS", "NU", "NC"),
         Device("DN2", n2_x, dn2_w, dn2_l, HEAD_IN - dn2_l / 2, "VSS", "NU", "GU"),
     ]
 
-    # DP1 ends where DN1 ends, DP3 stands over DN3 and DP2's head over DN2's,
-    # so that the pads above one another are on one net
+    # DP1 ends where DN1 ends and DP2's head stands over DN2's, so that the
+    # pads above one another are on one net
     p2_x = n2_x + DIFF_END + HEAD_IN - (DIFF_END + dp2_l / 2 + head_shift(dp2_l))
-    p4_x = p2_x + span(dp2_l) + P4_GAP
     pmos = [
         Device("DP1", n1_x + dn1_l - dp1_l, dp1_w, dp1_l, head_shift(dp1_l), "VDD", "U", "NU"),
-        Device("DP3", n3_x + (dn3_l - dp3_l) / 2, dp3_w, dp3_l, head_shift(dp3_l), "VDD", "NU", "NC"),
         Device("DP2", p2_x, dp2_w, dp2_l, head_shift(dp2_l), "VDD", "NU", "GU"),
-        Device("DP4", p4_x, dp4_w, dp4_l, head_shift(dp4_l), "VSS", "NC", "GU"),
     ]
-    return nmos, pmos, ("VSS", "VDD"), [["NC"], ["U", "GU"], ["NU"]], {"U": INPUT_X, "GU": math.inf}
+    return nmos, pmos, ("VSS", "VDD"), [["U", "GU"], ["NU"]], {"U": INPUT_X, "GU": math.inf}
 
 
 def m2_row():
