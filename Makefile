@@ -7,7 +7,7 @@ CONFIG  := signoff/vglna.toml
 SIM     := build/signoff/vglna.sim
 
 .PHONY: all setup layout logic gates buffer rf tran steps pins model bias dynamic corners crossings mismatch-ss \
-        model-cards sweep twotone compression touchstone coil-q iref-modes plots tables test clean
+        dynamic-all model-cards sweep twotone compression touchstone coil-q iref-modes plots tables test clean
 
 all: setup layout rf tran
 
@@ -69,6 +69,22 @@ crossings: layout
 mismatch-ss: layout
 	signoff sim $(CONFIG) steps --corner ss_hot --samples 30
 	@cat $(SIM).steps/spec/table.md
+
+# ---- every one-code step at tt and ss_hot, and CI's steps under mismatch, outside CI ----
+# Each run's table is kept under build/dynamic-all, because signoff sim empties
+# a bench's folder on every call.
+DYNAMIC_ALL := build/dynamic-all
+
+dynamic-all: layout
+	@status=0; rm -rf $(DYNAMIC_ALL); mkdir -p $(DYNAMIC_ALL); \
+	for corner in tt ss_hot; do \
+	  signoff sim benches/dynamic_steps.toml dynamic_steps --corner $$corner --at direction=1,-1 || status=1; \
+	  cp -r build/signoff/dynamic_steps.sim.dynamic_steps/spec $(DYNAMIC_ALL)/steps_$$corner; \
+	  cat $(DYNAMIC_ALL)/steps_$$corner/table.md; \
+	  signoff sim $(CONFIG) dynamic --corner $$corner --samples 5 || status=1; \
+	  cp -r $(SIM).dynamic/spec $(DYNAMIC_ALL)/mismatch_$$corner; \
+	  cat $(DYNAMIC_ALL)/mismatch_$$corner/table.md; \
+	done; exit $$status
 
 # ---- model cards of the typical corner, committed as model/vglna_tt.inc ----
 model-cards: layout
