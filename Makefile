@@ -172,11 +172,14 @@ test: layout logic
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
-	@status=0; \
-	signoff run signoff/vglna_core.toml || status=1; \
-	signoff run signoff/vglna_gates.toml || status=1; \
-	signoff run signoff/vglna_buffer.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	@# The four runs share the machine's cores, so they start together; each
+	@# log is printed whole once all have ended, the amplifier's last.
+	@mkdir -p build/test; status=0; \
+	for name in vglna_core vglna_gates vglna_buffer vglna; do \
+	  signoff run signoff/$$name.toml > build/test/$$name.log 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for name in vglna_core vglna_gates vglna_buffer vglna; do cat build/test/$$name.log; done; \
 	exit $$status
 
 clean:
