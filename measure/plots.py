@@ -4,6 +4,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -559,7 +560,8 @@ def draw_layout(core, folder, name, window=None):
     axes.text(left + bar / 2, bar_y - 0.008 * span, f"{bar:g} um", ha="center", va="top",
               fontsize=8)
 
-    margin = 0.1 * span
+    # A tall, narrow block keeps room at its sides for its port labels.
+    margin = max(0.1 * span, 0.3 * (top - bottom) - span / 2)
     axes.set_xlim(left - margin, right + margin)
     axes.set_ylim(bar_y - 0.05 * span, top + 0.06 * span)
     axes.set_aspect("equal")
@@ -573,6 +575,28 @@ def draw_layout(core, folder, name, window=None):
     return save(figure, folder, name)
 
 
+def compact_names(names):
+    """Runs of three or more numbered names (GU00, GU01, ...) as one range."""
+    parsed = [re.fullmatch(r"(.*?)(\d+)", name) for name in names]
+    out, index = [], 0
+    while index < len(names):
+        end = index
+        if parsed[index]:
+            prefix, number = parsed[index].group(1), int(parsed[index].group(2))
+            while (end + 1 < len(names) and parsed[end + 1]
+                   and parsed[end + 1].group(1) == prefix
+                   and abs(int(parsed[end + 1].group(2)) - int(parsed[end].group(2))) == 1
+                   and (end == index or int(parsed[end + 1].group(2)) - int(parsed[end].group(2))
+                        == int(parsed[end].group(2)) - int(parsed[end - 1].group(2)))):
+                end += 1
+        if end - index >= 2:
+            out.append(f"{names[index]} to {names[end]}")
+        else:
+            out.extend(names[index:end + 1])
+        index = end + 1
+    return out
+
+
 def draw_port_labels(axes, core):
     """Port labels outside the outline, grouped along each edge."""
     left, bottom, right, top = core.outline
@@ -582,12 +606,12 @@ def draw_port_labels(axes, core):
         ys = [port[2] for port in run]
         axes.plot(xs, ys, ls="none", marker="s", markersize=2.5, color="black")
         if side in ("left", "right"):
-            text = "\n".join(port[0] for port in reversed(run))
+            text = "\n".join(compact_names([port[0] for port in reversed(run)]))
             x = left - gap if side == "left" else right + gap
             axes.text(x, float(np.mean(ys)), text, ha="right" if side == "left" else "left",
                       va="center", fontsize=7, linespacing=1.1)
         else:
-            text = ", ".join(port[0] for port in run)
+            text = ", ".join(compact_names([port[0] for port in run]))
             y = bottom - gap if side == "bottom" else top + gap
             axes.text(float(np.mean(xs)), y, text, ha="center",
                       va="top" if side == "bottom" else "bottom", fontsize=7)
