@@ -437,3 +437,74 @@ from their netlists, unless a line names another run.
      - rf. Ran: range at code 31 exceeds that at code 30 by 0.06 to 0.08 dB
        at every corner; the smallest step is 0.056 dB (ff_cold), against the
        project's row of 0.011 dB.
+
+6. Round 5: the third generation
+================================
+
+Round 5 read the plan of the third generation: a gain-code decoder with one
+line and one driver a unit, then steering pairs. The findings and what covers
+them are listed in the table below. Figures come from
+``signoff run signoff/vglna.toml`` at commit 33a8b2f on 2026-12-22 (core,
+drivers and buffer extracted, the decoder as standard cells). DR-27 and DR-28
+belong to the steering pairs, which are not built, and stay open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-27
+     - A plain inverter for a pair's complement leaves both fingers of a pair
+       off during a step, so X collapses and M1 enters triode.
+     - serious
+     - Each unit driver gives both outputs, made before broken (steering
+       pairs, not built yet).
+     - Open. The dynamic bench already prints the lowest X and M1's
+       drain-source voltage less its estimated saturation voltage during each
+       step. Ran, with single fingers: lowest X 0.58 V and margin 0.26 V at
+       worst (ss_hot, 31 to 0), 0.79 and 0.50 V at tt.
+   * - DR-28
+     - The pairs' noise was taken at an S21 of 31 to 33 dB, where the buffer
+       and the primary's loss hardly count.
+     - serious
+     - The tank chosen from runs at the S21 kept, with noise tables at codes
+       0, 25 and 31 (steering pairs, not built yet).
+     - Open.
+   * - DR-29
+     - A dynamic bench of every one-code step would run over an hour a
+       corner.
+     - serious
+     - CI's dynamic bench holds eleven windows (0 to 31, 8 to 24 and 15 to
+       16, each and back, two of them skewed, three short set-up windows),
+       1,160 ns in all; every one-code step is ``make dynamic-all``, outside
+       CI.
+     - The first deck with the decoder as transistors was timed at tt before
+       the list was fixed. Ran: about 11 minutes a corner on the extracted
+       blocks with the five corners in parallel; the whole sign-off run of
+       ``signoff/vglna.toml`` took 45 minutes, over the 30-minute aim for CI
+       (``signoff/pending``). ``make dynamic-all`` is recorded in Changes for
+       margin, Section 16.
+   * - DR-30
+     - Skew between the pins brings the carry back: on 15 to 16 with B4
+       early the decoder reads code 31 meanwhile.
+     - serious
+     - The pins of one change must arrive within 1 ns (README, ports); the
+       drivers' first stage is slow enough that a 1 ns glitch on a line does
+       not turn its unit on.
+     - The dynamic bench runs 15 to 16 with B4 1 ns early and 1 ns late.
+       Ran: envelope excursion at most 0.19 dB (ff_hot, B4 early) and
+       0.11 dB (ff_hot, B4 late); 0.02 and 0.05 dB at tt.
+   * - DR-31
+     - The pins' pull-downs exceed a static budget read as the drivers' own.
+     - minor
+     - The budget of 10 uA is the decoder's and drivers' current from VDD,
+       read through a zero-volt source in the top level; the pins' current is
+       printed apart.
+     - tran prints both at codes 0 and 31. Ran: decoder and drivers 0.002
+       and 0.08 uA at tt, 1.37 uA at worst (ss_cold, code 31); the five pins
+       35.2 uA at code 31 at tt, 19.1 to 68.7 uA over the corners.
