@@ -174,11 +174,11 @@ test: layout logic
 	$(PYTHON) -m pytest -q tests
 	@# The four runs share the machine's cores, so they start together; each
 	@# log is printed whole once all have ended, the amplifier's last.
-	@mkdir -p build/test; status=0; \
+	@mkdir -p build/test; status=0; pids=""; \
 	for name in vglna_core vglna_gates vglna_buffer vglna; do \
-	  signoff run signoff/$$name.toml > build/test/$$name.log 2>&1 & \
+	  signoff run signoff/$$name.toml > build/test/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for name in vglna_core vglna_gates vglna_buffer vglna; do cat build/test/$$name.log; done; \
 	exit $$status
 
