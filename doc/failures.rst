@@ -392,3 +392,18 @@ decoder (``logic/config.mk``), so hold repair uses a plain buffer
 codes 0 and 31 at tt, 0.23 and 6.1 nA at ss_hot and 3.6 and 17.4 nA at
 ff_hot (``logic/vglna_decoder_check.sp`` through ``signoff sim``, the decoder
 alone with 20 fF on each line).
+
+19. The test command ended before its sign-off runs
+===================================================
+
+The test command was changed to start its four sign-off runs together and
+wait for them with ``for job in $(jobs -p)``. Make runs a recipe in a shell
+without job control, where ``jobs -p`` lists nothing, so the recipe waited for
+nothing, printed the logs as far as they had got and exited 0. ``.ci/run`` on
+a fresh clone reported 113 s and exit 0 while the runs went on in the
+background, with no verdict printed.
+
+Fix: the recipe keeps each run's process id from ``$!`` and waits on each,
+failing on any run that fails; a two-job make file of one failing and one
+passing job gave exit 2. The last line of the CI log is the amplifier's
+verdict again.
