@@ -962,3 +962,37 @@ at ff, and widen it by 3.7 and 0.7 degrees at ss_hot and ss_cold. The worst
 spread over the corners is 14.89 degrees with them against 16.78 without,
 and they add 0.9 to 1.8 dB of range. The trims are kept, one a unit on the
 unit's own line.
+
+16. Code steps with one line a unit
+===================================
+
+With the decoder every unit has its own line and driver, so a one-code step
+moves exactly one unit and no carry exists. CI's dynamic bench (eleven
+windows: 0 to 31, 8 to 24 and 15 to 16, each and back, and 15 to 16 with B4
+1 ns early and 1 ns late) gave the figures below in
+``signoff run signoff/vglna.toml`` at commit 33a8b2f on 2026-12-22, with the
+core, drivers and buffer extracted and the decoder as standard cells. The
+second generation's worst excursion was 1.15 dB (ss_hot, 15 to 16), and
+0.80 dB at tt.
+
+========  =========  =============  ==========  ======  ========
+Corner    Excursion  Worst step     Settling    X min   M1 margin
+          (dB)                      (ns)        (V)     (V)
+========  =========  =============  ==========  ======  ========
+tt        0.150      8 to 24        39          0.79    0.50
+ss_hot    0.048      31 to 0        82          0.58    0.26
+ss_cold   0.069      8 to 24        58          0.59    0.34
+ff_hot    0.247      8 to 24        30          0.98    0.68
+ff_cold   0.308      8 to 24        18          0.98    0.75
+========  =========  =============  ==========  ======  ========
+
+The one-unit steps 15 to 16 and back move the envelope by at most 0.10 dB
+(ff_hot) and settle within 6 to 17 ns. With B4 1 ns early or late the
+excursion is at most 0.19 dB (ff_hot). The largest remaining excursion comes
+from 16 lines rising together (8 to 24) at the ff corners, where a rising
+line drags its trim node and its unit's gate overlap into OUTP.
+
+``make dynamic-all`` was started on the same day while the test command ran,
+and each of its runs of every one-code step passed the bench's 30-minute
+limit at tt and at ss_hot before it finished, so no record of every
+one-code step or of the mismatch samples stands here yet (``signoff/pending``).
