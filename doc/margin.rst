@@ -994,5 +994,13 @@ line drags its trim node and its unit's gate overlap into OUTP.
 
 ``make dynamic-all`` was started on the same day while the test command ran,
 and each of its runs of every one-code step passed the bench's 30-minute
-limit at tt and at ss_hot before it finished, so no record of every
-one-code step or of the mismatch samples stands here yet (``signoff/pending``).
+limit before it finished. With the limit at 90 minutes, every one-code step
+up and down was then run again at tt alone
+(``signoff sim benches/dynamic_steps.toml dynamic_steps --corner tt --at
+direction=1,-1``): the 31 steps up and the 31 steps down each moved the
+envelope by at most 0.043 dB (30 to 31) and 0.063 dB (28 to 27), settled
+within 21 and 22 ns, turned the phase beyond both codes by at most 0.41 and
+0.62 degrees, and held X at 0.79 V and M1's margin at 0.50 V or more, the
+least on 0 to 1 and 1 to 0. The worst one-code step at tt is therefore 28 to
+27. The same record at ss_hot and the five mismatch samples of CI's steps at
+tt and ss_hot were not run (``signoff/pending``).
