@@ -186,6 +186,6 @@ The benches are plain ngspice decks in `benches/`, and the Python package `measu
 
 ## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification's limits in `signoff/vglna.limits.toml`, `signoff/vglna_core.limits.toml`, `signoff/vglna_gates.limits.toml` and `signoff/vglna_buffer.limits.toml` (locked copies, as are the corners in `signoff/corners.toml` and `signoff/vglna_logic.limits.toml`, which no configuration includes yet, because the second generation has no logic). Its last line is the verdict, and only SIGNOFF PASS is signed off. The release run of the second generation (`signoff run signoff/vglna.toml --release`, commit 048921f, 2026-12-22) gave SIGNOFF OPEN: every binding row and both stretch rows are met, and the three rows of the project's own that stand unmet are recorded as out of reach after three attempts each (the phase rows in doc/margin.rst, Sections 8 and 14, and the envelope excursion in Section 10; the records of each attempt under `doc/attempts/`). They are the only rows in `signoff/pending`. The three block configurations gave SIGNOFF PASS with `--release` at the same commit. `.ci/run`, which installs what the project uses and runs `make test`, prints its time; in a fresh clone with an empty HOME on 2026-12-22 it took 700 s and ended with the same four verdicts.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification's limits in `signoff/vglna.limits.toml`, `signoff/vglna_logic.limits.toml`, `signoff/vglna_core.limits.toml`, `signoff/vglna_gates.limits.toml` and `signoff/vglna_buffer.limits.toml` (locked copies, as are the corners in `signoff/corners.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run`, which installs what the project uses and runs `make test`, prints its time. In a fresh clone with an empty HOME on 2026-12-22 (commit 277776d) it took 3,273 s, over the 30 minutes that CI allows, and ended with SIGNOFF PASS for `signoff/vglna_core.toml`, `signoff/vglna_gates.toml` and `signoff/vglna_buffer.toml` and SIGNOFF OPEN for `signoff/vglna.toml`, where only the rows listed in `signoff/pending` are unmet. `signoff/pending` also lists the run time, the round-5 findings that belong to the steering pairs, and the part of `make dynamic-all` that was not run.
 
-The planted faults are patches under `tests/faults/`, each applied to a copy by the faults check: gain bits B0 and B1 swapped at their drivers, in the schematic and the drawn drivers (caught by the monotonic row), bit 0's driver input tied high so that the LSB is stuck on, in both as well (caught by the smallest-step row), the transformer's secondary reversed (caught by the noise-figure rise, and a second time through the model, whose fitted k turns negative and fails model_k_fit), and in the core's layout one steering drain strapped to OUTP (caught by LVS).
+The planted faults are patches under `tests/faults/`, each applied to a copy by the faults check: the pins B0 and B1 swapped at the decoder's inputs in the top level (caught by the monotonic row), unit 0's driver input tied to VSS so that its line never rises, in the schematic and the drawn drivers alike (caught by the smallest-step row), the transformer's secondary reversed (caught by the noise-figure rise, and a second time through the model, whose fitted k turns negative and fails model_k_fit), in the core's layout the drain strip of units 01 and 03 strapped to OUTP (caught by LVS), and in the decoder's SystemVerilog a comparison off by one (caught by the decoder's testbench row).
