@@ -576,24 +576,20 @@ def draw_layout(core, folder, name, window=None):
 
 
 def compact_names(names):
-    """Runs of three or more numbered names (GU00, GU01, ...) as one range."""
-    parsed = [re.fullmatch(r"(.*?)(\d+)", name) for name in names]
-    out, index = [], 0
-    while index < len(names):
-        end = index
-        if parsed[index]:
-            prefix, number = parsed[index].group(1), int(parsed[index].group(2))
-            while (end + 1 < len(names) and parsed[end + 1]
-                   and parsed[end + 1].group(1) == prefix
-                   and abs(int(parsed[end + 1].group(2)) - int(parsed[end].group(2))) == 1
-                   and (end == index or int(parsed[end + 1].group(2)) - int(parsed[end].group(2))
-                        == int(parsed[end].group(2)) - int(parsed[end - 1].group(2)))):
+    """Runs of three or more names counting by one (GU30, GU29, ...) as one range."""
+    keys = [re.fullmatch(r"(.*?)(\d+)", name) for name in names]
+    keys = [(key.group(1), int(key.group(2))) if key else None for key in keys]
+    out, start = [], 0
+    while start < len(names):
+        end = start
+        if keys[start] and start + 1 < len(names) and keys[start + 1] \
+                and keys[start + 1][0] == keys[start][0] \
+                and abs(keys[start + 1][1] - keys[start][1]) == 1:
+            step = keys[start + 1][1] - keys[start][1]
+            while end + 1 < len(names) and keys[end + 1] == (keys[start][0], keys[end][1] + step):
                 end += 1
-        if end - index >= 2:
-            out.append(f"{names[index]} to {names[end]}")
-        else:
-            out.extend(names[index:end + 1])
-        index = end + 1
+        out.extend([f"{names[start]} to {names[end]}"] if end - start >= 2 else names[start:end + 1])
+        start = end + 1
     return out
 
 
