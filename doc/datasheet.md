@@ -42,7 +42,7 @@ The subcircuit also takes the coils' coupling and Q as instance parameters (`kps
 
 ### 3.1 Absolute maximum ratings
 
-No stress run was made. The ratings are those that the SKY130 kit gives for its 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8) and for cap_mim_m3_1. OUTP and OUTS, where the user's transformer connects, swing about VDD through it and so go above the supply under any signal. At maximum gain an input of -15 dBm at the fast corners takes M2's drain-source voltage beyond the 1.8 V devices' rating, so this datasheet gives no largest safe input. The largest RF input that was simulated is given in Section 7.
+No stress run was made. The ratings are those that the SKY130 kit gives for its 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8) and for cap_mim_m3_1. OUTP and OUTS, where the user's transformer connects, swing about VDD through it and so go above the supply under any signal. At maximum gain an input of -15 dBm at the fast corners takes M2's drain-source voltage beyond the 1.8 V devices' rating (a transient of the whole `vglna` from power-up with a 2.44 GHz tone between 50 ohm ports, run outside the project's benches and not recorded here), so this datasheet gives no largest safe input. The largest RF input that the project's benches simulate is given in Section 7.
 
 ### 3.2 Recommended operating conditions
 
